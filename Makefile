@@ -1,0 +1,174 @@
+# ==============================================================================
+# Makefile   Build, test and synthesis targets of lacramp
+# ==============================================================================
+
+PDK_ROOT ?= /opt/pdk
+export TMPDIR := /tmp
+
+BUILD    := build
+IVERILOG := iverilog -g2012 -Wall
+VVP      := vvp -n
+YOSYS    := yosys
+PYTHON   := python3
+
+STDCELL       := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+TYPICAL_LIB   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
+
+CODE_RTL := rtl/lacramp_code.sv
+CTRL_RTL := rtl/lacramp_ctrl.sv $(CODE_RTL)
+INL_RTL  := rtl/lacramp_inl.sv
+RESULTS  := $(BUILD)/test-rtl.log
+
+CTRL_PORTS := CLK RST_N CONV SYNC Q[0:24] TRK RAMP CLR_N DOUT[0:10] DFRAC[0:2] VALID ERR
+
+.PHONY: all rtl test-rtl syn sim convert power test clean
+
+all: rtl syn
+
+$(BUILD):
+	mkdir -p $@
+
+# ------------------------------------------------------------------------------
+# RTL
+# ------------------------------------------------------------------------------
+# The cosim wrapper is compiled first, so its timescale is the one in force.
+# Every image names its top module, because lacramp_code.sv also holds the
+# two-word wrapper, which d_cosim would otherwise take as a second top.
+
+rtl: $(BUILD)/lacramp_ctrl_cosim.vvp $(BUILD)/lacramp_words.vvp $(BUILD)/lacramp_inl.vvp
+
+$(BUILD)/lacramp_ctrl_cosim.vvp: rtl/lacramp_ctrl_cosim.sv $(CTRL_RTL) | $(BUILD)
+	$(IVERILOG) -s lacramp_ctrl_cosim -o $@ $^
+
+$(BUILD)/lacramp_words.vvp: tools/lacramp_words.sv $(CODE_RTL) | $(BUILD)
+	$(IVERILOG) -s lacramp_words -o $@ $^
+
+$(BUILD)/lacramp_inl.vvp: tools/lacramp_inl_main.sv $(INL_RTL) | $(BUILD)
+	$(IVERILOG) -s lacramp_inl_main -o $@ $^
+
+# ------------------------------------------------------------------------------
+# RTL tests
+# ------------------------------------------------------------------------------
+# Every check prints PASS or FAIL with its name. A failure named in
+# tests/misses.txt is counted but does not fail the target.
+
+$(BUILD)/tb_code.vvp: tests/tb_code.sv $(CODE_RTL) | $(BUILD)
+	$(IVERILOG) -s tb_code -o $@ $^
+
+$(BUILD)/tb_inl.vvp: tests/tb_inl.sv $(INL_RTL) | $(BUILD)
+	$(IVERILOG) -s tb_inl -o $@ $^
+
+$(BUILD)/tb_ctrl.vvp: tests/tb_ctrl.sv $(CTRL_RTL) | $(BUILD)
+	$(IVERILOG) -s tb_ctrl -o $@ $^
+
+test-rtl: rtl $(BUILD)/tb_code.vvp $(BUILD)/tb_inl.vvp $(BUILD)/tb_ctrl.vvp
+	@rm -f $(RESULTS)
+
+	@# testbenches, each of which must reach its summary line
+	@for bench in code inl ctrl; do \
+	    $(VVP) $(BUILD)/tb_$$bench.vvp > $(BUILD)/tb_$$bench.log 2>&1; \
+	    grep -E '^(PASS|FAIL) ' $(BUILD)/tb_$$bench.log; \
+	    grep -q "^tb_$$bench: " $(BUILD)/tb_$$bench.log || echo "FAIL tb_$$bench did not finish"; \
+	done | tee -a $(RESULTS)
+
+	@# word decoder from the command line
+	@grep -v -e '^#' -e '^ *$$' tests/cases/words_cli.txt | while read -r name expect arguments; do \
+	    output=$$($(VVP) $(BUILD)/lacramp_words.vvp $$arguments 2>&1); status=$$?; \
+	    joined=$$(printf '%s\n' "$$output" | tr -d ' ' | paste -sd ';'); \
+	    if [ "$$expect" = fail ]; then \
+	        if [ $$status -ne 0 ]; then echo "PASS $$name"; else echo "FAIL $$name exit status 0"; fi; \
+	    elif [ $$status -eq 0 ] && [ "$$joined" = "$$expect" ]; then \
+	        echo "PASS $$name"; \
+	    else \
+	        echo "FAIL $$name status $$status output $$joined"; \
+	    fi; \
+	done | tee -a $(RESULTS)
+
+	@# INL measurement from the command line
+	@for file in tests/cases/inl/*.txt; do \
+	    name=inl_$$(basename $$file .txt); \
+	    expect=$$(sed -n 's/^# expect: //p' $$file); \
+	    output=$$($(VVP) $(BUILD)/lacramp_inl.vvp +codes=$$file 2>&1); status=$$?; \
+	    if [ "$$expect" = fail ]; then \
+	        if [ $$status -ne 0 ]; then echo "PASS $$name"; else echo "FAIL $$name exit status 0"; fi; \
+	    elif [ $$status -eq 0 ] && [ "$$output" = "$$expect" ]; then \
+	        echo "PASS $$name"; \
+	    else \
+	        echo "FAIL $$name status $$status output $$output"; \
+	    fi; \
+	done | tee -a $(RESULTS)
+	@if $(VVP) $(BUILD)/lacramp_inl.vvp > /dev/null 2>&1; then echo "FAIL inl_no_argument exit status 0"; \
+	    else echo "PASS inl_no_argument"; fi | tee -a $(RESULTS)
+	@if $(VVP) $(BUILD)/lacramp_inl.vvp +codes=tests/cases/inl/absent > /dev/null 2>&1; then \
+	    echo "FAIL inl_no_file exit status 0"; else echo "PASS inl_no_file"; fi | tee -a $(RESULTS)
+
+	@# ring bench post script on typed logs
+	@for case in tests/cases/ring_post/*/; do \
+	    name=ring_post_$$(basename $$case); \
+	    output=$$(SIGNOFF_DIR=$$case $(PYTHON) benches/ring_post.py 2> /dev/null); status=$$?; \
+	    output=$$(printf '%s\n' "$$output" | grep -v '^trip '); \
+	    if [ "$$(cat $$case/expect)" = fail ]; then \
+	        if [ $$status -ne 0 ]; then echo "PASS $$name"; else echo "FAIL $$name exit status 0"; fi; \
+	    elif [ $$status -eq 0 ] && [ "$$output" = "$$(cat $$case/expect)" ]; then \
+	        echo "PASS $$name"; \
+	    else \
+	        echo "FAIL $$name status $$status"; \
+	    fi; \
+	done | tee -a $(RESULTS)
+
+	@# summary
+	@awk 'BEGIN { while ((getline line < "tests/misses.txt") > 0) { split(line, field, " "); \
+	                  if (field[1] != "" && field[1] !~ /^#/) listed[field[1]] = 1 } } \
+	      /^PASS / { passed++ } \
+	      /^FAIL / { failed++; if ($$2 in listed) print "listed miss: " $$2; else unlisted++ } \
+	      END { printf "%d passed, %d failed\n", passed, failed; exit (unlisted > 0 || passed == 0) }' $(RESULTS)
+
+# ------------------------------------------------------------------------------
+# Synthesis
+# ------------------------------------------------------------------------------
+# The Liberty is linked into build/, because a Yosys script cannot read
+# PDK_ROOT.
+
+syn: $(BUILD)/lacramp_ctrl_syn.sp
+
+$(BUILD)/lacramp_ctrl_syn.v: syn/lacramp_ctrl.ys $(CTRL_RTL) | $(BUILD)
+	ln -sf $(TYPICAL_LIB) $(BUILD)/sg13g2_stdcell_typ.lib
+	$(YOSYS) -q -l $(BUILD)/lacramp_ctrl_syn.log syn/lacramp_ctrl.ys
+	@grep -E '^ +[0-9]+ .* cells$$' $(BUILD)/lacramp_ctrl_syn.stat
+
+$(BUILD)/lacramp_ctrl_syn.sp: $(BUILD)/lacramp_ctrl_syn.v tools/vlog2spice.py
+	$(PYTHON) tools/vlog2spice.py $< --cells $(STDCELL_SPICE) --top lacramp_ctrl \
+	    --name lacramp_ctrl_syn --ports "$(CTRL_PORTS)" -o $@
+
+# ------------------------------------------------------------------------------
+# Simulation and sign-off
+# ------------------------------------------------------------------------------
+# signoff supplies the models, corner and cells of every run; see signoff help.
+
+CONFIG := signoff/lacramp.toml
+BENCH  ?= convert
+CORNER ?= typ
+
+sim: rtl syn
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+convert: rtl
+	signoff sim $(CONFIG) single --corner typ
+
+# The controller as some 9,000 PSP transistors takes over an hour of CPU, so
+# the power bench runs here instead of in CI.
+power: rtl syn
+	signoff sim sweeps/lacramp.toml power --corner typ
+
+test: rtl syn test-rtl
+	signoff run $(CONFIG)
+	@echo "Open items in signoff/pending:"
+	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Cleaning
+# ------------------------------------------------------------------------------
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,186 @@
+lacramp fullscale bench: 0.95 V and trips on either side of the last converting edge
+* ==============================================================================
+* fullscale.sp   Full scale, last converting edge and timeout
+* ==============================================================================
+
+.include $ROOT/benches/lib/harness.sp
+.include $ROOT/spice/lacramp_ctrl_cosim.sp
+.model lacramp_ctrl_vvp d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/lacramp_ctrl_cosim.vvp"]
+
+* ------------------------------------------------------------------------------
+* Input
+* ------------------------------------------------------------------------------
+* Conversions 1 to 3 take 0.40, 0.90 and 0.95 V, with the steps of the convert
+* bench. The control script stops at the trip of conversion 3 and, from the
+* slope and trip time measured there, places the trip of conversion 4 a
+* quarter period before edge 38 (kf = 39, the last converting edge) and the
+* trip of conversion 5 a quarter period after it (a timeout).
+VINS   vin_src  0   pwl(0 0.40 {tstart+2*period} 0.40 {tstart+2*period+1n} 0.90
++                       {tstart+17*period} 0.90 {tstart+17*period+1n} 0.95)
+RIN    vin_src  vin      500
+
+.control
+set num_threads=1
+.include $ROOT/benches/lib/save.inc
+let period = 5.7693e-9
+let tfirst = 2e-9
+let tstart = tfirst + 9 * period
+let step = period / 2
+stop when time gt 1n
+tran 10p 1.3u 0 1n
+let half = vdd[length(vdd) - 1] / 2
+
+* ------------------------------------------------------------------------------
+* Up to the trip of conversion 3
+* ------------------------------------------------------------------------------
+* TRIP stays high from a trip until the switch closes at kf + 1, so a poll
+* every half period sees each trip at least 1.5 periods before then.
+let trips = 0
+let was_high = 0
+let polls = 0
+while trips lt 3
+.include $ROOT/benches/lib/advance.inc
+  let polls = polls + 1
+  if polls gt 400
+    echo "error: conversion 3 did not trip"
+    quit 1
+  end
+  let trace = v(xdut.trip)
+  let is_high = trace[length(trace) - 1] gt half
+  if is_high gt was_high
+    let trips = trips + 1
+  end
+  let was_high = is_high
+end
+
+* slope and trip time of the 0.95 V conversion
+let tnow = time[length(time) - 1]
+let ttrk = -1
+meas tran ttrk when v(xdut.trk)=$&half fall=3
+let tedge0 = tfirst + floor((ttrk - tfirst) / period) * period
+let ttrip = -1
+meas tran ttrip when v(xdut.trip)=$&half rise=3
+let ta = tedge0 + 4 * period
+let tb = ttrip - 2 * period
+let hold_a = -1
+let hold_b = -1
+meas tran hold_a find v(xdut.xcore.hold) at=$&ta
+meas tran hold_b find v(xdut.xcore.hold) at=$&tb
+let slope = (hold_a - hold_b) / (tb - ta)
+let tau = ttrip - tedge0
+let vin_before = 0.95 + slope * (37.75 * period - tau)
+let vin_after = 0.95 + slope * (38.25 * period - tau)
+echo "slope_v_per_us = $&slope"
+echo "vin_before = $&vin_before"
+echo "vin_after = $&vin_after"
+
+* conversion 4 input, while the switch is still open
+let t1 = tstart + 2 * period
+let t1b = t1 + 1e-9
+let t2 = tstart + 17 * period
+let t2b = t2 + 1e-9
+let t3 = tnow + 0.2e-9
+let t3b = t3 + 1e-9
+alter @vins[pwl] = [ 0 0.40 $&t1 0.40 $&t1b 0.90 $&t2 0.90 $&t2b 0.95 $&t3 0.95 $&t3b $&vin_before ]
+
+* conversion 5 input, one period after edge 0 of conversion 4
+let seen_high = 0
+let polls = 0
+let done = 0
+while done eq 0
+.include $ROOT/benches/lib/advance.inc
+  let polls = polls + 1
+  if polls gt 40
+    echo "error: conversion 4 did not start"
+    quit 1
+  end
+  let trace = v(xdut.trk)
+  let level = trace[length(trace) - 1]
+  if level gt half
+    let seen_high = 1
+  end
+  if seen_high and level lt half
+    let done = 1
+  end
+end
+let tnow4 = time[length(time) - 1]
+let t4 = tnow4 + period
+let t4b = t4 + 1e-9
+alter @vins[pwl] = [ 0 0.40 $&t1 0.40 $&t1b 0.90 $&t2 0.90 $&t2b 0.95 $&t3 0.95 $&t3b $&vin_before $&t4 $&vin_before $&t4b $&vin_after ]
+
+* on to five periods past the timeout strobe of conversion 5 (edge 40 after
+* its edge 0 at kf + 9 = 48 periods after that of conversion 4)
+let step = tnow4 + 93 * period - time[length(time) - 1]
+.include $ROOT/benches/lib/advance.inc
+rusage time
+
+* ------------------------------------------------------------------------------
+* Each conversion
+* ------------------------------------------------------------------------------
+let tend = time[length(time) - 1]
+let worst_conv = 0
+let worst_ring = 0
+let nth = 1
+foreach label 040 090 095 before after
+.include $ROOT/benches/lib/conversion.inc
+  echo "dout_$label = $&dout"
+  echo "dfrac_$label = $&dfrac"
+  echo "err_$label = $&errbit"
+  echo "t_conv_ns_$label = $&tconv"
+  echo "ring_periods_$label = $&ring"
+  let code_$label = code
+  let dout_$label = dout
+  let err_$label = errbit
+  if tconv gt worst_conv
+    let worst_conv = tconv
+  end
+  if ring gt worst_ring
+    let worst_ring = ring
+  end
+  let nth = nth + 1
+end
+let tedge0_after = tedge0
+
+* ------------------------------------------------------------------------------
+* Full scale against the line through the 0.40 V and 0.90 V codes
+* ------------------------------------------------------------------------------
+let missed = 0
+if dout_095 eq 2047 or err_095 eq 1
+  let missed = missed + 1
+end
+if dout_before eq 2047 or err_before eq 1
+  let missed = missed + 1
+end
+echo "fs_missed = $&missed"
+if missed eq 0
+  let lsb_per_volt = (code_090 - code_040) / 0.5
+  let line_095 = code_040 + (0.95 - 0.40) * lsb_per_volt
+  let line_before = code_040 + (vin_before - 0.40) * lsb_per_volt
+  let err_a = abs(code_095 - line_095)
+  let err_b = abs(code_before - line_before)
+  let line_err = err_a
+  if err_b gt err_a
+    let line_err = err_b
+  end
+  echo "fs_line_err_lsb = $&line_err"
+end
+
+* ------------------------------------------------------------------------------
+* Timeout: one strobe, code 2047, ERR low
+* ------------------------------------------------------------------------------
+let faults = 0
+if dout_after ne 2047 or err_after eq 1
+  let faults = faults + 1
+end
+let extra_valid = -1
+meas tran extra_valid when v(valid)=$&half rise=6
+if extra_valid gt 0
+  let faults = faults + 1
+end
+echo "timeout_faults = $&faults"
+
+echo "t_conv_ns = $&worst_conv"
+echo "ring_periods = $&worst_ring"
+.endc
+.end

@@ -1,0 +1,79 @@
+* ==============================================================================
+* conversion.inc   Word, conversion time and ring reset of one conversion
+* ==============================================================================
+* Takes the vectors nth, half, period, tfirst and tend; leaves tedge0, ttrip,
+* tvalid, dout, dfrac, errbit, code (DOUT + DFRAC / 8), tconv (ns) and ring
+* (trip to the last ring transition, in periods). Conversion nth is the one
+* whose edge 0 is the nth falling TRK. A missing event ends the run.
+
+* ------------------------------------------------------------------------------
+* Edge 0, trip and strobe
+* ------------------------------------------------------------------------------
+let ttrk = -1
+meas tran ttrk when v(xdut.trk)=$&half fall=$&nth
+let ttrip = -1
+meas tran ttrip when v(xdut.trip)=$&half rise=$&nth
+let tvalid = -1
+meas tran tvalid when v(valid)=$&half rise=$&nth
+if ttrk lt 0 or ttrip lt 0 or tvalid lt 0
+  echo "error: conversion $&nth is incomplete (TRK $&ttrk, TRIP $&ttrip, VALID $&tvalid)"
+  quit 1
+end
+let tedge0 = tfirst + floor((ttrk - tfirst) / period) * period
+let tconv = (tvalid - tedge0) * 1e9
+
+* ------------------------------------------------------------------------------
+* Word at the strobe
+* ------------------------------------------------------------------------------
+let tread = tvalid + period / 2
+let dout = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9 10
+  let level = -1
+  meas tran level find v(dout$bit) at=$&tread
+  if level gt half
+    let dout = dout + weight
+  end
+  let weight = weight * 2
+end
+let dfrac = 0
+let weight = 1
+foreach bit 0 1 2
+  let level = -1
+  meas tran level find v(dfrac$bit) at=$&tread
+  if level gt half
+    let dfrac = dfrac + weight
+  end
+  let weight = weight * 2
+end
+if dfrac gt 3
+  let dfrac = dfrac - 8
+end
+let errbit = 0
+let level = -1
+meas tran level find v(err) at=$&tread
+if level gt half
+  let errbit = 1
+end
+let code = dout + dfrac / 8
+
+* ------------------------------------------------------------------------------
+* Ring back in its reset pattern
+* ------------------------------------------------------------------------------
+let tstop = ttrip + 8 * period
+if tstop gt tend
+  let tstop = tend
+end
+let tlast = ttrip
+foreach node p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14
+  let tnode = -1
+  meas tran tnode when v(xdut.xtdc.$node)=$&half cross=LAST from=$&ttrip to=$&tstop
+  if tnode gt tlast
+    let tlast = tnode
+  end
+end
+if tlast le ttrip
+  echo "error: no ring transition after the trip of conversion $&nth"
+  quit 1
+end
+let ring = (tlast - ttrip) / period

@@ -1,0 +1,183 @@
+.. ==============================================================================
+.. design_review.rst   Plan review findings and the runs that cover them
+.. ==============================================================================
+
+========================
+lacramp design review
+========================
+
+1. Scope
+========
+
+The plan was reviewed before design work by reviewers who had only the
+specification, the locked limits and the plan. They worked concrete cases
+through it by hand calculation with the kit's files, ran no simulation, and
+reported only faults that they could show. The plan was corrected for each
+finding, and no limit was eased. A second reading of the corrected plan
+against the specification added cases S1 to S3. The tables below give, for
+each finding, the failing case, its severity, the fix and the test or run
+that covers it in the project as now built. A run that is not built yet is
+named as such and listed in signoff/pending.
+
+2. First review
+===============
+
+The first review's findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Phase decode, Ncal, division and subtraction in one period from the
+       calibration capture: 10 to 13 ns at the slow library against 5.3 ns,
+       and a sequential divider pushes DOUT to 265 ns.
+     - setup slack or conversion time
+     - Falling-edge captures, fine word read at kf, a combinational divider
+       on a two-and-a-half-period multicycle path from the calibration
+       capture, DOUT at kf + 3 (worst edge 42, 242 ns).
+     - tb_ctrl (DOUT exactly three edges after kf for kf 2 to 39);
+       fullscale bench t_conv_ns; slack on the flow bench (not built).
+   * - R2
+     - No arm and no per-conversion clear of the TDC: a level-set KEY sets
+       again after its clear, an edge-set KEY never starts below 0.35 V,
+       and the counters carry 8 to 12 cycles into the next conversion.
+     - breaks the function
+     - KEY latch set by TRIP and RAMP, clear-dominant on CLR_N; CLR_N
+       clears the synchroniser and counters from kf + 1 to the next edge 0
+       and in reset; the capture array is not cleared.
+     - convert bench (three conversions back to back in one transient).
+       The under-range input (0.30 V) is not yet in a bench.
+   * - R3
+     - KEY cleared on the calibration capture edge moved the gated stage
+       80 to 100 ps before the capture clock, corrupting a phase bit and at
+       times the counter pick.
+     - breaks the function
+     - KEY cleared at the rising edge kf + 1, half a period after the
+       calibration capture.
+     - ring bench: Ncal against the clock period over ten capture instants
+       (cal_diff_phases).
+   * - R4
+     - Trips 50 ps either side of the edge never reach the synchroniser's
+       decision point, 90 to 380 ps before the edge, so the hazard is never
+       simulated.
+     - row passes untested
+     - Bisection onto the decision point, trips at 2 ps and 20 ps either
+       side of it and 50 ps either side of the edge, and the code step
+       across it held to 2 LSB.
+     - edge bench (ring_periods, code_step_lsb), every corner.
+   * - R5
+     - A timeout at edge 38 while SYNC rises at 38 or 39 let the controller
+       see a new trip after reporting 2047: a second VALID or an
+       overwritten DOUT.
+     - breaks the function
+     - Timeout at edge 39 is final: CLR_N clears the synchroniser and the
+       clock gate, and SYNC is ignored until the next edge 0.
+     - fullscale bench conversion 5 (timeout_faults); tb_ctrl case with
+       SYNC one edge after the timeout.
+   * - R6
+     - nand2_1 stages give 95 ps a phase at slow (61 phases, row 64); a
+       double-drive stage fixes that but a ripple counter then settles
+       1.2 to 1.9 ns after its tap.
+     - fails cal_count or the function
+     - Double-drive NAND2 stages with one capture load per node, and
+       synchronous counters that settle within five stage delays.
+     - ring bench at every corner over one ring cycle.
+   * - R7
+     - Quantisation alone gives 1.8 to 2.2 LSB of INL estimate at slow
+       when INL is taken from rounded codes.
+     - can fail inl
+     - INL from DOUT and DFRAC through the product INL measurement,
+       systematic terms held to 1.8 LSB.
+     - convert bench inl_lsb through lacramp_inl; tb_inl with fractional
+       codes.
+   * - R8
+     - No flicker term in the noise budget: 379 uV for the sink and its
+       reference at L = 1 um.
+     - fails noise
+     - Sink and reference at least 5 um long, RC filter on VBN, flicker on
+       its own line with the lowest integration frequency stated.
+     - noise bench, every corner.
+   * - R9
+     - 0.95 V trips at 36.5 T at slow, 0.5 T before a timeout at 37 T,
+       while sink mismatch moves the trip by 0.7 T.
+     - full scale lost on a quarter of parts
+     - Timeout at edge 39; sink and reference area at least 60 um2.
+     - fullscale bench at slow and cold; the mismatch run of fullscale is
+       not built (crossed corners).
+   * - R10
+     - d_cosim draws no supply current, so half of the power budget was
+       invisible to the power bench.
+     - power row passes falsely
+     - The power bench runs the controller as its synthesised
+       sg13g2_stdcell netlist in kit-cell transistors.
+     - power bench, typical corner.
+   * - R11
+     - At the cold corner neither half of the transmission gate has
+       overdrive near mid-scale, so a 0.65 V step takes 46 ns to settle.
+     - fails inl at cold
+     - Switch sized for the cold corner within eight periods of track
+       time; the tracking error at edge 0 is printed.
+     - convert bench track_err_uv_* at every corner; the worst level of
+       the switch (0.57 V) is measured only in a block deck so far.
+   * - R12
+     - About 77 whole conversions at 3 CPU minutes each in CI.
+     - CI over its target
+     - Offset on the front end alone, one capture array clocked twice,
+       short inputs for the edge cases.
+     - CPU time of every bench in the README's results.
+   * - R13
+     - With a 15 ps stage the 5-bit counter wraps before the calibration
+       capture, and a plain subtraction gives a negative Ncal.
+     - minor
+     - Ncal = (calibration count - Nf) mod 960.
+     - tb_code case with a wrapping Ncal.
+
+3. Second review
+================
+
+The second reading found the cases in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With a ramp slower than budgeted (gain 1.17), 0.95 V trips after the
+       last converting edge and returns 2047 while the conversion-time,
+       ring-reset, INL and function rows all pass.
+     - full scale lost unseen
+     - The fullscale bench converts 0.40, 0.90 and 0.95 V and a trip
+       placed before the last converting edge, and fails unless 0.95 V and
+       that trip give codes with ERR low near the line through the 0.40 V
+       and 0.90 V codes.
+     - project rows fullscale.fs_missed (0) and fullscale.fs_line_err_lsb
+       (4 LSB), every corner.
+   * - S2
+     - DOUT is rounded, so reading DFRAC as the three bits below the LSB
+       puts a code of 511.75 at 512.75, and an INL of -3.6 LSB reads
+       -2.6 LSB.
+     - inl passes falsely
+     - W = round(8 code), DOUT = floor((W + 4) / 8), DFRAC = W - 8 DOUT
+       as a signed remainder from -4 to 3, in the code function and the
+       INL measurement alike.
+     - tb_code (511.75 gives DOUT 512, DFRAC -2); tb_inl fractional
+       cases.
+   * - S3
+     - The cycle is kf + 9 periods, so small inputs convert most often and
+       the TDC and code path use most power there; a bench with a large
+       input passes the 0.8 mW row falsely.
+     - power row passes falsely
+     - The power bench converts back to back just above the threshold
+       (0.36 V, kf near 3, a 12-period cycle).
+     - power bench, typical corner.

@@ -1,0 +1,143 @@
+.. ==============================================================================
+.. failures.rst   Design failures met, with cause and fix
+.. ==============================================================================
+
+=====================
+lacramp design notes
+=====================
+
+Each entry is a failure met while the first cut was designed, its cause and
+its fix. Figures come from schematic simulations unless stated.
+
+1. Front end
+============
+
+1.1 Wide single-finger devices
+  A 32 um PMOS drawn as one finger showed a higher VSG than a 16 um one in the
+  kit's model. Every device wider than about 5 um is now split into fingers of
+  5 um or less.
+
+1.2 Sink current not flat with one cascode
+  With a single steering cascode the ramp current moved by about 0.3 % from
+  0.40 to 0.90 V, because the kit's halo devices keep a large output
+  conductance even at long L (cascode gain 30 to 45). A second, fixed cascode
+  was added below the steering pair, with its gate taken from a triode device
+  in the bias.
+
+1.3 Steering charge on the cascode bias
+  Each RAMP edge pulled VBNC down by 17 mV, which recovered over about 60 ns
+  and moved the ramp current by up to 2 %. The fixed cascode now takes its
+  gate through its own RC filter (about 600 kohm and 1.9 pF), and VBNC has
+  2.8 pF of decoupling.
+
+1.4 Gate leakage of MOS filter capacitors
+  Through 1 Mohm and 2 Mohm filter resistors the gate leakage of the MOS
+  capacitors dropped 1.1 mV and 4 mV, and 1.1 mV on VBN moves the sink current
+  by about 1.5 %. The resistors were cut to about 240 kohm and 600 kohm, which
+  puts the VBN filter corner near 30 kHz.
+
+1.5 Switch too small at the cold corner
+  With 32 um and 48 um devices the switch settled only to 73 uV near 0.55 V
+  within the track time at ss, 1.08 V, -40 C. It is now 40 um and 56 um, and
+  settles to 26 uV in the worst case (block deck, cold corner).
+
+1.6 Comparator tail headroom
+  At the cold corner with both inputs at 0.35 V the tail has 0.19 V, and at
+  L = 0.5 um it carried only 91 % of its current. The tail, the second-stage
+  load and their bias device are now 1 um long (94 %).
+
+2. TDC
+======
+
+2.1 True single-phase capture flip-flop
+  Rising and falling data were sampled 60 to 230 ps apart (up to 2.9 ring
+  phases), enough for bubbles: a late rising input could still stop the
+  evaluate discharge after CK rose, while a falling input had to charge
+  through two PMOS first. The capture bit is now a clocked-inverter
+  master-slave cell with a weak keeper.
+
+2.2 Transmission-gate master loading the ring
+  The master loaded its ring node only while CK was low, so the ring ran 13 %
+  faster while CK was high and Ncal was biased by about 9 phases against the
+  clock period. The ring node now drives only the outer gates of a
+  clocked-inverter master, which loads it equally at either CK level.
+
+2.3 Keeper too strong at the cold corner
+  A 0.15/0.5 um keeper in a transmission-gate slave took about 500 ps to
+  overwrite at the cold corner. A weaker keeper fixed it, before 2.2 replaced
+  that slave.
+
+2.4 Counter B settling late
+  Clocked from P14 through three inversions, counter B settled 8.3 phases
+  after P14 fell at the slow corner, beyond the 8-phase margin of the counter
+  pick. It is now clocked from P13 through two inversions with wider taps,
+  and settles in 4.8 phases.
+
+2.5 SYNC changing while the controller samples it
+  SYNC was first the output of the clock-gate latch, which is transparent
+  while CLK is high, so it rose 0.2 to 0.5 ns after the rising edge m. The
+  controller samples SYNC on that same edge, and a hardened controller with a
+  clock insertion delay of that order would have taken SYNC one edge early
+  and read a fine word not yet captured. SYNC is now the latch output taken
+  by a flip-flop on the falling edge, the edge that the capture clock uses,
+  so it is stable for half a period on both sides of the sampling edge.
+
+3. Logic
+========
+
+3.1 Code path too slow for the slow library
+  An area-mapped radix-2 array divider took 26 ns at the slow library against
+  the 11.5 ns of a two-period path, and the first radix-4 design still took
+  18.4 ns against the 10 to 13 ns that the plan had estimated. The divider is
+  now one radix-2 row and four radix-4 rows, the counter pick no longer waits
+  for the phase encoder, the calibration word is held by a latch open only
+  while CLK is low between kf + 1/2 and kf + 1, which gives the path two and a
+  half periods, and the sign of W is read from kf and the quotient instead of
+  a full subtraction. A delay-oriented mapping then meets the slow library
+  with 1.7 ns of slack. The area-oriented netlist that the power bench uses
+  still misses it by 3.4 ns.
+
+3.2 Double clocking through the bridge
+  An adc_bridge with different low and high thresholds passed CLK through the
+  unknown state, so Icarus saw two rising edges per period. Every bridge into
+  the logic now has equal thresholds at half the supply.
+
+3.3 Registers clocked every period
+  The first controller's 94 storage cells were clocked every period and drew
+  about 0.7 mW by the kit's Liberty, most of the power budget. Registers that
+  change once a conversion now have gated clocks, and the word latch opens
+  only for the two captures.
+
+3.4 Second top module in the co-simulation image
+  Once lacramp_code.sv held a module that the controller does not use,
+  Icarus made it a second top module, d_cosim connected to both (29 of 56
+  inputs, 19 of 35 outputs) and the controller did nothing. Every Icarus
+  build now names its top module.
+
+3.5 Undriven outputs reported after mapping
+  Yosys's check reported every output of the mapped netlist as undriven,
+  because it did not know the kit cells' pin directions. The script now reads
+  the Liberty with read_liberty -lib first.
+
+4. Simulation
+=============
+
+4.1 Operating point of the whole converter
+  The operating point of the converter failed through gmin and source
+  stepping, and ngspice then starts the transient from a point that is not a
+  solution, with latches left half way. The dynamic nodes of the capture and
+  counter cells have no DC path of their own. Every run now adds 1e12 ohm
+  from each node to ground (option rshunt), which leaves the circuit
+  unchanged at the bench's time scale and lets the operating point converge.
+
+4.2 Operating point of the synthesised controller
+  With the supply present from the start, the operating point of the
+  synthesised controller (about 9,300 transistors) did not converge in 20
+  CPU minutes. The power bench powers it from its own source, ramped up in
+  1 ns while reset is held, so its state comes from a power-up.
+
+4.3 d_cosim across a reset
+  A second transient after ngspice's reset command left the co-simulated
+  controller frozen, so a bench cannot rerun its deck with a new input. The
+  edge and full-scale benches therefore run one transient, stop it at set
+  events, and alter the input source before resuming.

@@ -1,0 +1,282 @@
+// ==============================================================================
+// lacramp_ctrl.sv   Conversion controller of the lacramp converter
+// ==============================================================================
+
+`timescale 1ns / 1ps
+
+module lacramp_ctrl (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        CONV,
+    input  logic        SYNC,
+    input  logic [24:0] Q,
+    output logic        TRK,
+    output logic        RAMP,
+    output logic        CLR_N,
+    output logic [10:0] DOUT,
+    output logic [2:0]  DFRAC,
+    output logic        VALID,
+    output logic        ERR
+);
+
+    localparam logic [5:0] LAST_EDGE   = 6'd39;
+    localparam logic [2:0] TRACK_READY = 3'd7;
+
+    typedef enum logic [1:0] {
+        NO_RESULT = 2'd0,
+        CODE      = 2'd1,
+        TIMEOUT   = 2'd2
+    } result_t;
+
+    logic [5:0]  coarse;
+    logic [5:0]  base;
+    logic [5:0]  edge_index;
+    logic [2:0]  track_periods;
+    result_t     result;
+    logic        calibrate;
+    logic        start;
+    logic        stop_timeout;
+    logic        load_code;
+    logic        load_timeout;
+    logic        word_open;
+    logic        track_clock;
+    logic        start_clock;
+    logic        fine_clock;
+    logic        load_clock;
+
+    logic [24:0] word;
+    logic [4:0]  word_cycles;
+    logic [4:0]  word_phase;
+    logic        word_bad;
+    logic [4:0]  fine_cycles;
+    logic [4:0]  fine_phase;
+    logic        fine_bad;
+
+    logic [10:0] code_dout;
+    logic [2:0]  code_dfrac;
+    logic        code_err;
+
+    // ------------------------------------------------------------------------------
+    // Coarse count
+    // ------------------------------------------------------------------------------
+    // The counter runs free and each conversion keeps its value at edge 0, so a
+    // single counter can serve several channels.
+
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N)
+            coarse <= 6'd0;
+        else
+            coarse <= coarse + 6'd1;
+
+    assign edge_index = coarse - base;
+
+    // ------------------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------------------
+    // TRK and RAMP are both low only from kf to kf + 1, and CLR_N is low exactly
+    // while TRK is high, so neither needs a register of its own.
+
+    assign calibrate    = ~TRK & ~RAMP;
+    assign CLR_N        = ~TRK;
+    assign start        = TRK & CONV & (track_periods == TRACK_READY);
+    assign stop_timeout = RAMP & ~SYNC & (edge_index == LAST_EDGE);
+    assign load_code    = (result == CODE) & (track_periods == 3'd1);
+    assign load_timeout = (result == TIMEOUT) & (track_periods == 3'd0);
+
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            TRK  <= 1'b1;
+            RAMP <= 1'b0;
+        end else begin
+            // edge 0
+            if (start) begin
+                TRK  <= 1'b0;
+                RAMP <= 1'b1;
+            end
+
+            // edge kf
+            if (RAMP && SYNC)
+                RAMP <= 1'b0;
+
+            // edge kf + 1
+            if (calibrate)
+                TRK <= 1'b1;
+
+            // timeout at edge 39
+            if (stop_timeout) begin
+                RAMP <= 1'b0;
+                TRK  <= 1'b1;
+            end
+        end
+    end
+
+    // Most registers change once a conversion, and a clocked flip-flop draws
+    // about 10 uW at typical even when it holds, so their clocks are gated.
+    // Every gate is open during reset, so a reset held low from power-up, with
+    // no falling edge, still reaches the gated registers on the first clock
+    // edge.
+
+    lacramp_clock_gate track_gate (
+        .CLK       (CLK),
+        .ENABLE    (TRK | calibrate | stop_timeout | ~RST_N),
+        .GATED_CLK (track_clock)
+    );
+
+    always_ff @(posedge track_clock or negedge RST_N) begin
+        if (!RST_N) begin
+            track_periods <= 3'd0;
+            result        <= NO_RESULT;
+        end else begin
+            // track time before edge 0
+            if (TRK && track_periods != TRACK_READY)
+                track_periods <= track_periods + 3'd1;
+
+            // edge kf + 1
+            if (calibrate) begin
+                track_periods <= 3'd0;
+                result        <= CODE;
+            end
+
+            // timeout at edge 39
+            if (stop_timeout) begin
+                track_periods <= 3'd0;
+                result        <= TIMEOUT;
+            end
+
+            // edge kf + 3, or edge 40 after a timeout
+            if (load_code || load_timeout)
+                result <= NO_RESULT;
+        end
+    end
+
+    lacramp_clock_gate start_gate (
+        .CLK       (CLK),
+        .ENABLE    (start | ~RST_N),
+        .GATED_CLK (start_clock)
+    );
+
+    always_ff @(posedge start_clock or negedge RST_N)
+        if (!RST_N)
+            base <= 6'd0;
+        else
+            base <= coarse;
+
+    // ------------------------------------------------------------------------------
+    // Capture word
+    // ------------------------------------------------------------------------------
+    // The latch is open while CLK is low from kf - 1/2 to kf and from kf + 1/2
+    // to kf + 1, so it takes the fine word and then the calibration word, and
+    // holds the calibration word until the code is loaded. SYNC opens it for the
+    // fine word. SYNC comes from the clock gate of the TDC, which changes only
+    // while CLK is high, so the enable is steady while CLK is low. The latch
+    // needs no reset, because the outputs load from it only after a
+    // calibration.
+
+    assign word_open = ~CLK & ((RAMP & SYNC) | calibrate);
+
+    always_latch
+        if (word_open)
+            word = Q;
+
+    lacramp_decode decode (
+        .WORD   (word),
+        .CYCLES (word_cycles),
+        .PHASE  (word_phase),
+        .BAD    (word_bad)
+    );
+
+    // The fine word is decoded between kf and kf + 1/2 and kept on the falling
+    // edge kf + 1/2, a full period after its capture. The latch opens for the
+    // calibration word on that same edge, but Q only moves after the capture
+    // clock and flip-flop delay of the TDC, which is the hold margin here.
+
+    lacramp_clock_gate fine_gate (
+        .CLK       (~CLK),
+        .ENABLE    (calibrate | ~RST_N),
+        .GATED_CLK (fine_clock)
+    );
+
+    always_ff @(posedge fine_clock or negedge RST_N)
+        if (!RST_N) begin
+            fine_cycles <= 5'd0;
+            fine_phase  <= 5'd0;
+            fine_bad    <= 1'b0;
+        end else begin
+            fine_cycles <= word_cycles;
+            fine_phase  <= word_phase;
+            fine_bad    <= word_bad;
+        end
+
+    // ------------------------------------------------------------------------------
+    // Code
+    // ------------------------------------------------------------------------------
+    // Multicycle paths start at the latch and at the fine registers, both on the
+    // falling edge kf + 1/2, and end at the output registers at kf + 3, two and
+    // a half periods later. kf is taken from the edge count, which reads kf + 3
+    // at that edge, so this one input is an ordinary single-cycle path.
+
+    lacramp_ratio ratio (
+        .KF          (edge_index - 6'd3),
+        .FINE_CYCLES (fine_cycles),
+        .FINE_PHASE  (fine_phase),
+        .FINE_BAD    (fine_bad),
+        .CAL_CYCLES  (word_cycles),
+        .CAL_PHASE   (word_phase),
+        .CAL_BAD     (word_bad),
+        .DOUT        (code_dout),
+        .DFRAC       (code_dfrac),
+        .ERR         (code_err),
+        .NF          (),
+        .NCAL        ()
+    );
+
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N)
+            VALID <= 1'b0;
+        else
+            VALID <= load_code | load_timeout;
+
+    lacramp_clock_gate load_gate (
+        .CLK       (CLK),
+        .ENABLE    (load_code | load_timeout | ~RST_N),
+        .GATED_CLK (load_clock)
+    );
+
+    always_ff @(posedge load_clock or negedge RST_N)
+        if (!RST_N) begin
+            DOUT  <= 11'd0;
+            DFRAC <= 3'd0;
+            ERR   <= 1'b0;
+        end else if (load_code) begin
+            DOUT  <= code_dout;
+            DFRAC <= code_dfrac;
+            ERR   <= code_err;
+        end else begin
+            DOUT  <= 11'd2047;
+            DFRAC <= 3'd0;
+            ERR   <= 1'b0;
+        end
+
+endmodule
+
+// ------------------------------------------------------------------------------
+// Clock gate
+// ------------------------------------------------------------------------------
+// ENABLE is taken while CLK is low and held while it is high, so GATED_CLK
+// passes whole high pulses of CLK and never a runt.
+
+module lacramp_clock_gate (
+    input  logic CLK,
+    input  logic ENABLE,
+    output logic GATED_CLK
+);
+
+    logic held;
+
+    always_latch
+        if (!CLK)
+            held = ENABLE;
+
+    assign GATED_CLK = CLK & held;
+
+endmodule
