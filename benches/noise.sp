@@ -5,8 +5,8 @@ lacramp noise: input-referred noise estimate of the front end
 * ngspice has no periodic noise analysis and its devices are silent in
 * transient, so this is an estimate from small-signal .noise runs on four
 * separate copies of the front end, each held at a fixed operating point.
-* The comparator output is loaded by one sg13g2_nand2_1 input, which stands in
-* for the KEY latch of lacramp_tdcctl.
+* Each comparator output is loaded by the KEY latch of lacramp_tdcctl, held
+* in its clear.
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -57,7 +57,7 @@ XSWK   vik    hk     ctlhi  ctllo  vdd    0      lacramp_switch
 XCHK   hk     0      lacramp_holdcap
 XSK    hk     ctllo  ctlhi  vbnk   vbnck  vdd    0      lacramp_sink
 XCK    vth    hk     tripk  vbpk   vdd    0      lacramp_comp
-XLK    keyk   tripk  vdd    vdd    0      sg13g2_nand2_1
+XLK    lo     tripk  ctlhi  lo     keyk   ckk    synck  vdd    0      lacramp_tdcctl
 CWBNK  vbnk   0      15f
 CWBCK  vbnck  0      15f
 CWBPK  vbpk   0      15f
@@ -76,7 +76,7 @@ RINN   vinn   hc     500
 CHC    hc     0      2p                    $ hold capacitance seen by INN
 XBC    ibc    vbnc_c vbncc  vbpc   vdd    0      lacramp_bias
 XCC    vth    hc     tripc  vbpc   vdd    0      lacramp_comp
-XLC    keyc   tripc  vdd    vdd    0      sg13g2_nand2_1
+XLC    lo     tripc  ctlhi  lo     keyc   ckc    syncc  vdd    0      lacramp_tdcctl
 CWBPC  vbpc   0      15f
 CWTRC  tripc  0      10f
 
@@ -95,7 +95,7 @@ XSWH   vih    hh     ctllo  ctlhi  vdd    0      lacramp_switch
 XCHH   hh     0      lacramp_holdcap
 XSH    hh     ctlhi  ctllo  vbnh   vbnch  vdd    0      lacramp_sink
 XCH    vth    hh     triph  vbph   vdd    0      lacramp_comp
-XLH    keyh   triph  vdd    vdd    0      sg13g2_nand2_1
+XLH    lo     triph  ctlhi  lo     keyh   ckh    synch  vdd    0      lacramp_tdcctl
 CWBNH  vbnh   0      15f
 CWBCH  vbnch  0      15f
 CWBPH  vbph   0      15f

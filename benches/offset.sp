@@ -2,9 +2,11 @@ lacramp offset: front end alone, one conversion at VIN = 0.40 V
 * ==============================================================================
 * offset.sp   Front-end offset from one ramp conversion
 * ==============================================================================
-* The comparator output is loaded by one sg13g2_nand2_1 input, which stands in
-* for the KEY latch of lacramp_tdcctl. VIN is held at its level from the start,
-* so the operating point stands for a fully settled track phase.
+* The comparator output is loaded by the KEY latch of lacramp_tdcctl. VIN is
+* held at its level from the start, so the operating point stands for a fully
+* settled track phase.
+
+.include $ROOT/spice/lacramp_core.sp
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -44,19 +46,10 @@ XBRMPN ramp_n rmpnb  vdd    0      sg13g2_buf_2
 * Front end
 * ------------------------------------------------------------------------------
 
-XBIAS  ibias  vbn    vbnc   vbp    vdd    0      lacramp_bias
-XSW    vin    hold   trk    trk_n  vdd    0      lacramp_switch
-XCH    hold   0      lacramp_holdcap
-XSINK  hold   ramp   ramp_n vbn    vbnc   vdd    0      lacramp_sink
-XCMP   vth    hold   trip   vbp    vdd    0      lacramp_comp
-XKEY   key    trip   vdd    vdd    0      sg13g2_nand2_1
+Xcore  vin    vth    ibias  trk    trk_n  ramp   ramp_n trip   vdd    0      lacramp_core
 
-* wire estimates between blocks, as in lacramp_core
-CWBN   vbn    0      15f
-CWBC   vbnc   0      15f
-CWBP   vbp    0      15f
-CWTH   vth    0      20f
-CWTR   trip   0      10f
+* next stage: the KEY latch of the TDC, held in its clear
+Xload  0      trip   ramp   0      key    ck     sync   vdd    0      lacramp_tdcctl
 
 * ------------------------------------------------------------------------------
 * Run and measure
@@ -64,7 +57,7 @@ CWTR   trip   0      10f
 
 .control
 set num_threads=1
-save v(vdd) v(hold) v(trip) v(ramp) v(vth)
+save v(vdd) v(xcore.hold) v(trip) v(ramp) v(vth)
 tran 10p 36n 0 20p
 
 let vdd   = v(vdd)[0]
@@ -89,8 +82,8 @@ if ok = 1
   let t_b  = t_rmp + 11n
   let v_a  = -1
   let v_b  = -1
-  meas tran v_a find v(hold) at=t_a
-  meas tran v_b find v(hold) at=t_b
+  meas tran v_a find v(xcore.hold) at=t_a
+  meas tran v_b find v(xcore.hold) at=t_b
   let v_th = v(vth)[0]
   let slope = (v_a - v_b) / (t_b - t_a)
   if slope > 0

@@ -19,15 +19,22 @@ RIN    vin_src  vin      500
 * ------------------------------------------------------------------------------
 * Controller supply
 * ------------------------------------------------------------------------------
-* Same level as VDD, ramped up in 1 ns while reset is held, so the logic starts
-* from a power-up instead of an operating point (lacramp_ctrl_gates.sp).
+* Same level as VDD, ramped up over 5 ns while reset is held, so the logic
+* starts from a power-up instead of an operating point (lacramp_ctrl_gates.sp).
+* The ramp needs the tighter tolerance below; at the default one ngspice stops
+* with a time step too small.
 .global vdd_logic
-VLOG   vdd_logic 0   pwl(0 0 0.2n 0 1.2n {vdd})
+VLOG   vdd_logic 0   pwl(0 0 0.5n 0 5.5n {vdd})
+.option reltol=1e-4
 
 .control
 set num_threads=1
 save v(vdd) v(xdut.trk) i(vdd) i(vlog)
+stop when time gt 12n
 tran 10p 128n 0 1n
+delete all
+option reltol=1e-3
+resume
 rusage time
 
 * ------------------------------------------------------------------------------
