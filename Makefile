@@ -20,9 +20,9 @@ CTRL_RTL := rtl/lacramp_ctrl.sv $(CODE_RTL)
 INL_RTL  := rtl/lacramp_inl.sv
 RESULTS  := $(BUILD)/test-rtl.log
 
-CTRL_PORTS := CLK RST_N CONV SYNC Q[0:24] TRK RAMP CLR_N DOUT[0:10] DFRAC[0:2] VALID ERR
+CTRL_PORTS := CLK RST_N CONV SYNC Q[0:24] TRK TRK_N RAMP CLR_N DOUT[0:10] DFRAC[0:2] VALID ERR
 
-.PHONY: all rtl test-rtl syn sim convert power test clean
+.PHONY: all rtl test-rtl syn sim convert power pedestal test clean
 
 all: rtl syn
 
@@ -160,6 +160,10 @@ convert: rtl
 # the power bench runs here instead of in CI.
 power: rtl syn
 	signoff sim sweeps/lacramp.toml power --corner typ
+
+# The front end alone at the three convert inputs: switch step and ramp INL.
+pedestal:
+	signoff sim sweeps/lacramp.toml pedestal --corner $(CORNER)
 
 test: rtl syn test-rtl
 	signoff run $(CONFIG)

@@ -55,7 +55,8 @@ let vnow = 0.40
 stop when time gt 1n
 tran 10p 1.6u 0 1n
 let half = vdd[length(vdd) - 1] / 2
-let was_high = 0
+let trace = v(xdut.sync)
+let was_high = trace[length(trace) - 1] gt half
 let polls = 0
 let c = 0
 while c lt total

@@ -35,9 +35,12 @@ let half = vdd[length(vdd) - 1] / 2
 * Up to the trip of conversion 3
 * ------------------------------------------------------------------------------
 * TRIP stays high from a trip until the switch closes at kf + 1, so a poll
-* every half period sees each trip at least 1.5 periods before then.
+* every half period sees each trip at least 1.5 periods before then. Only a
+* rise counts: the comparator may start high from the operating point, before
+* the switch has charged HOLD, and that is no trip.
 let trips = 0
-let was_high = 0
+let trace = v(xdut.trip)
+let was_high = trace[length(trace) - 1] gt half
 let polls = 0
 while trips lt 3
 .include $ROOT/benches/lib/advance.inc

@@ -123,8 +123,10 @@ The first review's findings are listed in the following table.
      - fails inl at cold
      - Switch sized for the cold corner within eight periods of track
        time; the tracking error at edge 0 is printed.
-     - convert bench track_err_uv_* at every corner; the worst level of
-       the switch (0.57 V) is measured only in a block deck so far.
+     - convert bench track_err_uv_* at every corner; the step on HOLD as
+       the switch opens, with its gates driven as at the top level, in the
+       pedestal bench (make pedestal); the worst level of the switch
+       (0.57 V) is measured only in a block deck so far.
    * - R12
      - About 77 whole conversions at 3 CPU minutes each in CI.
      - CI over its target

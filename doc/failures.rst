@@ -46,6 +46,26 @@ its fix. Figures come from schematic simulations unless stated.
   L = 0.5 um it carried only 91 % of its current. The tail, the second-stage
   load and their bias device are now 1 um long (94 %).
 
+1.7 Switch gates driven one inverter apart
+  The first whole-converter run at the cold corner gave INL -5.5 LSB (convert
+  bench, schematic). The ramp alone was straight to 0.2 LSB and the TDC alone
+  was linear across a clock period (block decks, not kept), but the step on
+  HOLD as the switch opened was +2.7, +0.3 and +3.5 mV at 0.40, 0.65 and
+  0.90 V (convert bench with HOLD probed, not kept). TRK came through buf_4
+  and TRK_N through inv_4 from the same controller output, so TRK_N rose 36
+  to 57 ps before TRK fell. One main device then turned off while the other
+  still joined HOLD to VIN, so a dummy's charge came partly from VIN instead
+  of from HOLD. The residue is largest where one device carries all the
+  charge, at either end of the range. The controller now has a TRK_N
+  register of its own, and both gates are driven through buf_4 from the same
+  clock edge. The pedestal bench (make pedestal, front end alone, gates
+  driven that way) gives front-end INL of -0.84, +0.42, +0.26 and -0.25 LSB
+  at cold, typical, fast and slow, and the convert bench then gave INL
+  -1.81, +0.75, +0.13 and -1.44 LSB. Delaying TRK_N through a weaker
+  inverter (inv_2) instead was also run on the front end: it cut the cold
+  error to -1.0 LSB but bent the curve the other way, to +2.6 LSB at typical
+  and +3.2 LSB at fast.
+
 2. TDC
 ======
 
@@ -141,3 +161,21 @@ its fix. Figures come from schematic simulations unless stated.
   controller frozen, so a bench cannot rerun its deck with a new input. The
   edge and full-scale benches therefore run one transient, stop it at set
   events, and alter the input source before resuming.
+
+4.4 A trip counted before the first conversion
+  The full-scale bench counted rises of TRIP by polling its level, starting
+  from "low". At the cold corner the comparator starts high: the
+  co-simulated controller's outputs are low at the operating point, so the
+  switch is open, HOLD sits at 0.33 V below VTH, and TRIP stays high until
+  reset closes the switch. The first poll took that level for a trip, the
+  bench placed its last-edge inputs from a slope of zero and stopped with
+  conversion 5 missing. The polls now start from the level that the first
+  stop finds (edge bench likewise for SYNC).
+
+4.5 Bench run times against the time-outs
+  In the first whole CI run the edge bench (16 conversions) ran past its
+  20-minute time-out at every corner, and the full-scale bench at one
+  corner. A run of the whole converter costs about 1 CPU second per
+  simulated nanosecond, of which 90 % is model evaluation of some 900 PSP
+  transistors, 730 of them in the TDC. The time-outs were raised to what
+  the benches take (section 2 of the README gives their CPU times).

@@ -11,6 +11,7 @@ module lacramp_ctrl (
     input  logic        SYNC,
     input  logic [24:0] Q,
     output logic        TRK,
+    output logic        TRK_N,
     output logic        RAMP,
     output logic        CLR_N,
     output logic [10:0] DOUT,
@@ -34,6 +35,7 @@ module lacramp_ctrl (
     logic [2:0]  track_periods;
     result_t     result;
     logic        calibrate;
+    logic        trk_next;
     logic        start;
     logic        stop_timeout;
     logic        load_code;
@@ -83,30 +85,45 @@ module lacramp_ctrl (
     assign load_code    = (result == CODE) & (track_periods == 3'd1);
     assign load_timeout = (result == TIMEOUT) & (track_periods == 3'd0);
 
+    // TRK_N is a register of its own rather than an inverter after TRK, so that
+    // both switch gates are driven from the same clock edge through equal
+    // buffers. A skew of one inverter between them leaves one dummy of the
+    // switch uncompensated and bends the transfer by several LSB at the cold
+    // corner.
+
+    always_comb begin
+        trk_next = TRK;
+        // edge 0
+        if (start)
+            trk_next = 1'b0;
+        // edge kf + 1
+        if (calibrate)
+            trk_next = 1'b1;
+        // timeout at edge 39
+        if (stop_timeout)
+            trk_next = 1'b1;
+    end
+
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            TRK  <= 1'b1;
-            RAMP <= 1'b0;
+            TRK   <= 1'b1;
+            TRK_N <= 1'b0;
+            RAMP  <= 1'b0;
         end else begin
+            TRK   <= trk_next;
+            TRK_N <= ~trk_next;
+
             // edge 0
-            if (start) begin
-                TRK  <= 1'b0;
+            if (start)
                 RAMP <= 1'b1;
-            end
 
             // edge kf
             if (RAMP && SYNC)
                 RAMP <= 1'b0;
 
-            // edge kf + 1
-            if (calibrate)
-                TRK <= 1'b1;
-
             // timeout at edge 39
-            if (stop_timeout) begin
+            if (stop_timeout)
                 RAMP <= 1'b0;
-                TRK  <= 1'b1;
-            end
         end
     end
 

@@ -9,7 +9,7 @@
 
 module lacramp_ctrl_cosim (
     input  logic [28:0] din,
-    output logic [18:0] dout
+    output logic [19:0] dout
 );
 
     lacramp_ctrl ctrl (
@@ -19,12 +19,13 @@ module lacramp_ctrl_cosim (
         .SYNC  (din[3]),
         .Q     (din[28:4]),
         .TRK   (dout[0]),
-        .RAMP  (dout[1]),
-        .CLR_N (dout[2]),
-        .DOUT  (dout[13:3]),
-        .DFRAC (dout[16:14]),
-        .VALID (dout[17]),
-        .ERR   (dout[18])
+        .TRK_N (dout[1]),
+        .RAMP  (dout[2]),
+        .CLR_N (dout[3]),
+        .DOUT  (dout[14:4]),
+        .DFRAC (dout[17:15]),
+        .VALID (dout[18]),
+        .ERR   (dout[19])
     );
 
 endmodule

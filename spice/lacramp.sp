@@ -90,7 +90,7 @@ Cw_q24     Q24    VSS    10f                     $ wire estimate, TDC to logic, 
 * ------------------------------------------------------------------------------
 Xctrl  CLKL RSTL CONVL SYNCL
 + QL0 QL1 QL2 QL3 QL4 QL5 QL6 QL7 QL8 QL9 QL10 QL11 QL12 QL13 QL14 QL15 QL16 QL17 QL18 QL19 QL20 QL21 QL22 QL23 QL24
-+ TRKL RAMPL CLR_NL
++ TRKL TRK_NL RAMPL CLR_NL
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10
 + DFRAC0 DFRAC1 DFRAC2 VALID ERR VDD VSS  lacramp_ctrl
 
@@ -100,7 +100,7 @@ Xctrl  CLKL RSTL CONVL SYNCL
 * RAMP reaches the sink and the KEY latch through a delay cell, so the switch
 * is open before current is drawn from HOLD.
 Xout_trk   TRK    TRKL   VDD VSS  sg13g2_buf_4   $ about 0.2 pF of switch gate and wire
-Xout_trkn  TRK_N  TRKL   VDD VSS  sg13g2_inv_4   $ about 0.2 pF of switch gate and wire
+Xout_trkn  TRK_N  TRK_NL VDD VSS  sg13g2_buf_4   $ same cell as TRK, from its own register, so the gates switch together
 Xout_ramp  RAMPB  RAMPL  VDD VSS  sg13g2_dlygate4sd3_1
 Xout_rampn RAMP_N RAMPB  VDD VSS  sg13g2_inv_2
 Xout_rampp RAMP   RAMP_N VDD VSS  sg13g2_inv_2

@@ -8,7 +8,7 @@
 
 .subckt lacramp_ctrl CLK RST_N CONV SYNC
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24
-+ TRK RAMP CLR_N
++ TRK TRK_N RAMP CLR_N
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10
 + DFRAC0 DFRAC1 DFRAC2 VALID ERR VDD VSS
 
@@ -22,13 +22,13 @@ Ain  [CLK RST_N CONV SYNC Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 
 * Controller, both vectors most significant bit first
 * ------------------------------------------------------------------------------
 Actrl [d_q24 d_q23 d_q22 d_q21 d_q20 d_q19 d_q18 d_q17 d_q16 d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_sync d_conv d_rst_n d_clk]
-+     [d_err d_valid d_dfrac2 d_dfrac1 d_dfrac0 d_dout10 d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_clr_n d_ramp d_trk]  lacramp_ctrl_vvp
++     [d_err d_valid d_dfrac2 d_dfrac1 d_dfrac0 d_dout10 d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_clr_n d_ramp d_trk_n d_trk]  lacramp_ctrl_vvp
 
 * ------------------------------------------------------------------------------
 * Outputs
 * ------------------------------------------------------------------------------
-Aout [d_trk d_ramp d_clr_n d_dout0 d_dout1 d_dout2 d_dout3 d_dout4 d_dout5 d_dout6 d_dout7 d_dout8 d_dout9 d_dout10 d_dfrac0 d_dfrac1 d_dfrac2 d_valid d_err]
-+    [TRK RAMP CLR_N DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DFRAC0 DFRAC1 DFRAC2 VALID ERR]  lacramp_ctrl_dac
+Aout [d_trk d_trk_n d_ramp d_clr_n d_dout0 d_dout1 d_dout2 d_dout3 d_dout4 d_dout5 d_dout6 d_dout7 d_dout8 d_dout9 d_dout10 d_dfrac0 d_dfrac1 d_dfrac2 d_valid d_err]
++    [TRK TRK_N RAMP CLR_N DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DFRAC0 DFRAC1 DFRAC2 VALID ERR]  lacramp_ctrl_dac
 
 * Thresholds and edges follow the supply of the corner.
 .model lacramp_ctrl_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd}

@@ -9,12 +9,12 @@
 
 .subckt lacramp_ctrl CLK RST_N CONV SYNC
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24
-+ TRK RAMP CLR_N
++ TRK TRK_N RAMP CLR_N
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10
 + DFRAC0 DFRAC1 DFRAC2 VALID ERR VDD VSS
 Xsyn CLK RST_N CONV SYNC
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24
-+ TRK RAMP CLR_N
++ TRK TRK_N RAMP CLR_N
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10
 + DFRAC0 DFRAC1 DFRAC2 VALID ERR vdd_logic VSS  lacramp_ctrl_syn
 .ends lacramp_ctrl

@@ -22,6 +22,7 @@ module tb_ctrl;
     logic        SYNC;
     logic [24:0] Q;
     logic        TRK;
+    logic        TRK_N;
     logic        RAMP;
     logic        CLR_N;
     logic [10:0] DOUT;
@@ -36,6 +37,7 @@ module tb_ctrl;
         .SYNC  (SYNC),
         .Q     (Q),
         .TRK   (TRK),
+        .TRK_N (TRK_N),
         .RAMP  (RAMP),
         .CLR_N (CLR_N),
         .DOUT  (DOUT),
@@ -78,13 +80,16 @@ module tb_ctrl;
     int   edge_number = 0;
     int   track_rise  = 0;
     int   unknowns    = 0;
+    int   trk_n_wrong = 0;
     logic watch_unknowns = 1'b0;
 
     always @(posedge CLK) begin
         edge_number++;
         #0.3;
-        if (watch_unknowns && (^{TRK, RAMP, CLR_N, DOUT, DFRAC, VALID, ERR}) === 1'bx)
+        if (watch_unknowns && (^{TRK, TRK_N, RAMP, CLR_N, DOUT, DFRAC, VALID, ERR}) === 1'bx)
             unknowns++;
+        if (watch_unknowns && TRK_N !== ~TRK)
+            trk_n_wrong++;
     end
 
     task automatic next_edge();
@@ -287,7 +292,7 @@ module tb_ctrl;
 
     task automatic check_reset_values(input string name);
         errors = 0;
-        if ({TRK, RAMP, CLR_N, DOUT, DFRAC, VALID, ERR} !== {1'b1, 1'b0, 1'b0, 11'd0, 3'd0, 1'b0, 1'b0}) begin
+        if ({TRK, TRK_N, RAMP, CLR_N, DOUT, DFRAC, VALID, ERR} !== {1'b1, 1'b0, 1'b0, 1'b0, 11'd0, 3'd0, 1'b0, 1'b0}) begin
             errors++;
             $display("  TRK %b RAMP %b CLR_N %b DOUT %b DFRAC %b VALID %b ERR %b", TRK, RAMP, CLR_N,
                      DOUT, DFRAC, VALID, ERR);
@@ -304,6 +309,7 @@ module tb_ctrl;
 
     logic        level_rst_n = 1'b0;
     logic        level_trk;
+    logic        level_trk_n;
     logic        level_ramp;
     logic        level_clr_n;
     logic [10:0] level_dout;
@@ -318,6 +324,7 @@ module tb_ctrl;
         .SYNC  (1'b0),
         .Q     (RESET_0),
         .TRK   (level_trk),
+        .TRK_N (level_trk_n),
         .RAMP  (level_ramp),
         .CLR_N (level_clr_n),
         .DOUT  (level_dout),
@@ -333,8 +340,8 @@ module tb_ctrl;
         level_errors = 0;
         repeat (3) @(posedge CLK);
         #0.3;
-        if ({level_trk, level_ramp, level_clr_n, level_dout, level_dfrac, level_valid, level_err}
-            !== {1'b1, 1'b0, 1'b0, 11'd0, 3'd0, 1'b0, 1'b0}) begin
+        if ({level_trk, level_trk_n, level_ramp, level_clr_n, level_dout, level_dfrac, level_valid, level_err}
+            !== {1'b1, 1'b0, 1'b0, 1'b0, 11'd0, 3'd0, 1'b0, 1'b0}) begin
             level_errors++;
             $display("  TRK %b RAMP %b CLR_N %b DOUT %b DFRAC %b VALID %b ERR %b under reset", level_trk,
                      level_ramp, level_clr_n, level_dout, level_dfrac, level_valid, level_err);
@@ -441,6 +448,7 @@ module tb_ctrl;
 
         report("outputs_hold", hold_errors == 0, $sformatf("%0d samples moved between loads", hold_errors));
         report("no_unknown_outputs", unknowns == 0, $sformatf("%0d samples with X or Z", unknowns));
+        report("trk_n_complement", trk_n_wrong == 0, $sformatf("%0d samples with TRK_N equal to TRK", trk_n_wrong));
         $display("tb_ctrl: %0d passed, %0d failed", passed, failed);
         $finish(0);
     end
