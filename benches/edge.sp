@@ -11,12 +11,17 @@ lacramp edge bench: trips at the synchroniser's decision point and near a clock 
 * ------------------------------------------------------------------------------
 * Input
 * ------------------------------------------------------------------------------
-* Conversion 1 takes 0.40 V and gives the slope and trip time. Every later
-* input is set by the control script while the previous conversion's switch
-* is open, so that its trip falls near edge 3 after its own edge 0: nine
-* conversions bisect onto the point where the synchroniser stops making edge
-* 3, and six more place trips 2 ps and 20 ps either side of that point and
-* 50 ps either side of the clock edge itself.
+* Conversion 1 takes 0.40 V. Every later input is set by the control script
+* while the previous conversion's switch is open, so that its trip falls near
+* edge 3 after its own edge 0. The trip time that an input gives moves by
+* some 10 ps from one conversion to the next with the history of the sink's
+* filtered bias, so the input only aims a trip, and every figure is taken
+* from the trip times measured. Conversions step by 250 ps until the
+* synchroniser's decision at edge 3 changes, bisect seven times, and then
+* six conversions aim trips 2 ps and 20 ps either side of the bisected point
+* and 50 ps either side of the clock edge itself. The slope from input to
+* trip time is the secant through the first two conversions near edge 3,
+* 250 ps apart.
 VINS   vin_src  0   pwl(0 0.40 1 0.40)
 RIN    vin_src  vin      500
 
@@ -27,10 +32,12 @@ save v(xdut.sync)
 let period = 5.7693e-9
 let tfirst = 2e-9
 let target = 3
-let steps = 9
 let step = period / 2
+let reach = 250e-12
+let halvings = 7
+let most = 24
 
-* offsets of the placed trips from the decision point (0 to 3) or from the
+* offsets of the aimed trips from the bisected point (0 to 3) or from the
 * clock edge (4 and 5)
 let offset = vector(6)
 let offset[0] = -20e-12
@@ -43,26 +50,38 @@ let offset[5] = 50e-12
 * ------------------------------------------------------------------------------
 * Conversion by conversion
 * ------------------------------------------------------------------------------
-* SYNC is high from m + 1/2 to kf + 1 = m + 2. A poll every half period sees
-* it rise by m + 1.25, which leaves the step to the next input time to settle
-* before the switch closes.
-let total = 1 + steps + 6
-let vin = vector(total)
+* SYNC rises half a period and a clock-to-output delay after the edge that
+* decides, and stays high to kf + 1. A poll every half period sees it rise
+* early enough to step the input before the switch closes. An edge-3 decision
+* ("made") gives SYNC between edges 3 and 4.
+* phase 0: stepping out, 1: bisecting, 2: aiming, 3: last conversion running
+let vin = vector(most)
+let made = vector(most)
+let xtrip = vector(most)
 let vin[0] = 0.40
-let made = vector(total)
-let xtrip = vector(total)
 let vnow = 0.40
+let phase = 0
+let placed = 0
+let halved = 0
+let x_point = 0
+let v_point = 0
+let v_made = 0
+let v_missed = 0
+let have_made = 0
+let have_missed = 0
 stop when time gt 1n
-tran 10p 1.6u 0 1n
+* Steps of at most 100 ps: on the slow approach to a trip, longer steps ran
+* into the comparator's regeneration and stopped the run (timestep too small).
+tran 10p 2u 0 100p
 let half = vdd[length(vdd) - 1] / 2
 let trace = v(xdut.sync)
 let was_high = trace[length(trace) - 1] gt half
 let polls = 0
 let c = 0
-while c lt total
+while phase lt 3
 .include $ROOT/benches/lib/advance.inc
   let polls = polls + 1
-  if polls gt 600
+  if polls gt 900
     echo "error: conversion $&c did not synchronise"
     quit 1
   end
@@ -75,15 +94,21 @@ while c lt total
     let tnow = time[length(time) - 1]
     let ttrk = -1
     meas tran ttrk when v(xdut.trk)=$&half fall=$&nth
-    let tedge0 = tfirst + floor((ttrk - tfirst) / period) * period
     let ttrip = -1
     meas tran ttrip when v(xdut.trip)=$&half rise=$&nth
     let tsync = -1
     meas tran tsync when v(xdut.sync)=$&half rise=$&nth
-    let made[c] = floor((tsync - tedge0) / period) eq target
+    if ttrk lt 0 or ttrip lt 0 or tsync lt 0
+      echo "error: conversion $&nth has no edge 0, trip or SYNC"
+      quit 1
+    end
+    let tedge0 = tfirst + floor((ttrk - tfirst) / period) * period
+    let made_now = floor((tsync - tedge0) / period) eq target
+    let made[c] = made_now
     let xtrip[c] = ttrip - (tedge0 + target * period)
 
-    * slope and first bracket from conversion 1
+    * slope: from the ramp for conversion 1, then the secant through the
+    * first two conversions near edge 3
     if c eq 0
       let ta = tedge0 + period
       let tb = ttrip - 0.5 * period
@@ -92,33 +117,68 @@ while c lt total
       meas tran hold_a find v(xdut.xcore.hold) at=$&ta
       meas tran hold_b find v(xdut.xcore.hold) at=$&tb
       let slope = (hold_a - hold_b) / (tb - ta)
-      let v_low = 0.40 + slope * (-500e-12 - xtrip[0])
-      let v_high = 0.40 + slope * (150e-12 - xtrip[0])
       echo "slope_v_per_us = $&slope"
     end
+    if c eq 2
+      let slope = (vin[2] - vin[1]) / (xtrip[2] - xtrip[1])
+    end
 
-    * a trip that made the edge was early, so the input may rise
-    if c gt 0 and c le steps
-      if made[c]
-        let v_low = vin[c]
+    * the search on inputs; a trip that made the edge was early, so its input
+    * was high
+    if c gt 0 and phase lt 2
+      if made_now eq 1
+        let have_made = 1
+        let v_made = vin[c]
       else
-        let v_high = vin[c]
+        let have_missed = 1
+        let v_missed = vin[c]
+      end
+      if phase eq 1
+        let halved = halved + 1
+      end
+      if phase eq 0 and have_made and have_missed
+        let phase = 1
+      end
+      if phase eq 1 and halved ge halvings
+        let phase = 2
+        let x_point = xtrip[c]
+        let v_point = vin[c]
       end
     end
-    let v_point = (v_low + v_high) / 2
-    let x_point = xtrip[0] + (v_point - 0.40) / slope
 
-    if c lt total - 1
-      if c lt steps
-        let vnext = v_point
+    * next input
+    if phase eq 0
+      if c eq 0
+        let vnext = vin[0] + slope * (-150e-12 - xtrip[0])
       else
-        let placed = c - steps
-        if placed lt 4
-          let vnext = v_point + slope * offset[placed]
+        if made_now eq 1
+          let vnext = vin[c] + slope * reach
         else
-          let vnext = v_point + slope * (offset[placed] - x_point)
+          let vnext = vin[c] - slope * reach
         end
       end
+    end
+    if phase eq 1
+      let vnext = (v_made + v_missed) / 2
+    end
+    if phase eq 2
+      if placed eq 6
+        let phase = 3
+      else
+        if placed lt 4
+          let x_next = x_point + offset[placed]
+        else
+          let x_next = offset[placed]
+        end
+        let vnext = v_point + slope * (x_next - x_point)
+        let placed = placed + 1
+      end
+    end
+    if c ge most - 1 and phase lt 3
+      echo "error: the search did not end within $&most conversions"
+      quit 1
+    end
+    if phase lt 3
       let vin[c + 1] = vnext
       let t_step = tnow + 0.2e-9
       let t_stepb = t_step + 1e-9
@@ -128,6 +188,7 @@ while c lt total
     let c = c + 1
   end
 end
+let total = c
 
 * last conversion through its strobe
 let step = 8 * period
@@ -137,6 +198,12 @@ rusage time
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
+* Every conversion near edge 3 counts. The decision point lies between the
+* latest trip that made edge 3 and the earliest that did not (the two overlap
+* by the scatter of the decision itself). The code step compares each trip
+* that made the edge with each that did not, within 5 ps of it (20 ps for the
+* wider figure), after taking out the code that the time between them is
+* worth, 32 LSB a period. A pair that close must exist.
 let tend = time[length(time) - 1]
 let codes = vector(total)
 let worst_ring = 0
@@ -153,11 +220,55 @@ while c lt total
   end
   let c = c + 1
 end
-let first = steps + 1
-let step_2 = abs(codes[first + 2] - codes[first + 1])
-let step_20 = abs(codes[first + 3] - codes[first])
-let decision_ps = x_point * 1e12
+let latest_made = -1
+let earliest_missed = 1
+let step_2 = -1
+let step_20 = -1
+let i = 1
+while i lt total
+  let made_i = made[i]
+  let x_i = xtrip[i]
+  let code_i = codes[i]
+  if made_i eq 1
+    if x_i gt latest_made
+      let latest_made = x_i
+    end
+  else
+    if x_i lt earliest_missed
+      let earliest_missed = x_i
+    end
+  end
+  let j = 1
+  while j lt total
+    let made_j = made[j]
+    let x_j = xtrip[j]
+    let code_j = codes[j]
+    if (made_i eq 1) and (made_j eq 0)
+      let apart = x_j - x_i
+      let jump = abs(code_j - code_i - 32 * apart / period)
+      if (abs(apart) le 5e-12) and (jump gt step_2)
+        let step_2 = jump
+      end
+      if (abs(apart) le 20e-12) and (jump gt step_20)
+        let step_20 = jump
+      end
+    end
+    let j = j + 1
+  end
+  let i = i + 1
+end
+if (latest_made lt -0.5) or (earliest_missed gt 0.5)
+  echo "error: no conversion on one side of the decision at edge 3"
+  quit 1
+end
+if step_2 lt 0
+  echo "error: no trips within 5 ps of each other either side of the decision"
+  quit 1
+end
+let decision_ps = (latest_made + earliest_missed) / 2 * 1e12
+let window_ps = (latest_made - earliest_missed) * 1e12
 echo "decision_ps = $&decision_ps"
+echo "decision_overlap_ps = $&window_ps"
 echo "code_step_20ps_lsb = $&step_20"
 echo "code_step_lsb = $&step_2"
 echo "ring_periods = $&worst_ring"

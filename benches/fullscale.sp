@@ -28,7 +28,9 @@ let tfirst = 2e-9
 let tstart = tfirst + 9 * period
 let step = period / 2
 stop when time gt 1n
-tran 10p 1.3u 0 1n
+* Steps of at most 100 ps: on the slow approach to a trip, longer steps ran
+* into the comparator's regeneration and stopped the run (timestep too small).
+tran 10p 1.3u 0 100p
 let half = vdd[length(vdd) - 1] / 2
 
 * ------------------------------------------------------------------------------

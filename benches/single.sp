@@ -14,7 +14,9 @@ RIN    vin_src  vin      500
 .control
 set num_threads=1
 .include $ROOT/benches/lib/save.inc
-tran 10p 230n 0 1n
+* Steps of at most 100 ps: on the slow approach to a trip, longer steps ran
+* into the comparator's regeneration and stopped the run (timestep too small).
+tran 10p 230n 0 100p
 let half = v(vdd)[0] / 2
 let period = 5.7693e-9
 let tfirst = 2e-9

@@ -175,7 +175,40 @@ its fix. Figures come from schematic simulations unless stated.
 4.5 Bench run times against the time-outs
   In the first whole CI run the edge bench (16 conversions) ran past its
   20-minute time-out at every corner, and the full-scale bench at one
-  corner. A run of the whole converter costs about 1 CPU second per
-  simulated nanosecond, of which 90 % is model evaluation of some 900 PSP
-  transistors, 730 of them in the TDC. The time-outs were raised to what
-  the benches take (section 2 of the README gives their CPU times).
+  corner. A run of the whole converter cost about 1 CPU second per
+  simulated nanosecond, 90 % of it in model evaluation of some 900 PSP
+  transistors, 730 of them in the TDC. Part of it was ngspice's own: with
+  any XSPICE device in the circuit it lowers the truncation-error tolerance
+  trtol from 7 to 1, which more than doubled the time points. The
+  converter benches now keep the default (set xtrtol=7, in the [spice]
+  section of the sign-off configuration), as the benches without the
+  controller have it: one conversion of 0.65 V at typical moved by one
+  DFRAC step (549.000 to 548.875) and ran 1.85 times faster. The time-outs
+  were raised to 45 and 60 minutes for the full-scale and edge benches.
+
+4.6 Timestep too small on the approach to a trip
+  With trtol at 7 the edge bench stopped at the cold corner with "timestep
+  too small" about 0.4 ns before TRIP crossed mid-supply, at the 13th of
+  16 conversions; with xtrtol=3 it stopped the same way at the 8th. The
+  ramp approaches the threshold slowly, the step grew to 1 ns, and the step
+  into the comparator's regeneration did not converge. The converter
+  benches now hold the step to 100 ps; the same bench then ran through at
+  the cold corner.
+
+4.7 Edge bench searched the wrong interval
+  The edge bench took its input-to-trip slope from conversion 1, whose trip
+  lies 1.2 periods from the edge searched, and bisected between -500 and
+  +150 ps from edge 3 on that slope. At the cold corner the slope was a few
+  per cent off, the interval actually tried was -330 to +300 ps, and the
+  decision point lay outside it: no trip made edge 3, the bisection ran
+  into the end of its interval, and the bench printed a code step from
+  trips that did not straddle any decision. A second version stepped out by
+  250 ps on measured trip times, which found the decision (about -240 ps at
+  typical, -415 ps at cold), but bisecting down to a 2 ps bracket never
+  ended: the same input gives trips some 10 ps apart from one conversion to
+  the next, with the history of the sink's filtered bias. The bench now
+  steps out, bisects seven times and aims six trips, and takes every figure
+  from the measured trip times: the decision lies between the latest trip
+  that made edge 3 and the earliest that did not, and the code step pairs
+  trips on either side that lie within 5 ps of each other. It fails when no
+  such pair exists.

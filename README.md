@@ -38,8 +38,10 @@ RESULTS_TABLE
     make test     # the CI command: RTL tests, then signoff run signoff/lacramp.toml
 
 `make sim BENCH=convert CORNER=slow` runs one bench at one corner, `make
-convert` converts 0.65 V once at the typical corner and prints the code, and
-`make power` runs the power bench, which is too long for CI (section 2).
+convert` converts 0.65 V once at the typical corner and prints the code,
+`make power` runs the power bench, which is too long for CI (section 2), and
+`make pedestal CORNER=cold` runs the front end alone at the three convert
+inputs and prints the switch's step on HOLD and the front end's own INL.
 
 The project needs the `signoff` command (read `signoff help`), which judges
 every row of the specification on the project's own benches. Its last line
