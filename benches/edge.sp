@@ -201,9 +201,10 @@ rusage time
 * Every conversion near edge 3 counts. The decision point lies between the
 * latest trip that made edge 3 and the earliest that did not (the two overlap
 * by the scatter of the decision itself). The code step compares each trip
-* that made the edge with each that did not, within 5 ps of it (20 ps for the
-* wider figure), after taking out the code that the time between them is
-* worth, 32 LSB a period. A pair that close must exist.
+* that made the edge with each that did not, within 10 ps of it (20 ps for
+* the wider figure), after taking out the code that the time between them is
+* worth, 32 LSB a period. Trips scatter by some 10 ps about their aim, so a
+* narrower pair is not found at every corner. A pair must exist.
 let tend = time[length(time) - 1]
 let codes = vector(total)
 let worst_ring = 0
@@ -246,7 +247,7 @@ while i lt total
     if (made_i eq 1) and (made_j eq 0)
       let apart = x_j - x_i
       let jump = abs(code_j - code_i - 32 * apart / period)
-      if (abs(apart) le 5e-12) and (jump gt step_2)
+      if (abs(apart) le 10e-12) and (jump gt step_2)
         let step_2 = jump
       end
       if (abs(apart) le 20e-12) and (jump gt step_20)
@@ -262,7 +263,7 @@ if (latest_made lt -0.5) or (earliest_missed gt 0.5)
   quit 1
 end
 if step_2 lt 0
-  echo "error: no trips within 5 ps of each other either side of the decision"
+  echo "error: no trips within 10 ps of each other either side of the decision"
   quit 1
 end
 let decision_ps = (latest_made + earliest_missed) / 2 * 1e12
