@@ -22,9 +22,9 @@ RESULTS  := $(BUILD)/test-rtl.log
 
 CTRL_PORTS := CLK RST_N CONV SYNC Q[0:24] TRK TRK_N RAMP CLR_N DOUT[0:10] DFRAC[0:2] VALID ERR
 
-.PHONY: all rtl test-rtl syn sim convert power pedestal test clean
+.PHONY: all rtl test-rtl syn layout layout-png sim convert power pedestal test clean
 
-all: rtl syn
+all: rtl syn layout
 
 $(BUILD):
 	mkdir -p $@
@@ -140,6 +140,33 @@ $(BUILD)/lacramp_ctrl_syn.v: syn/lacramp_ctrl.ys $(CTRL_RTL) | $(BUILD)
 $(BUILD)/lacramp_ctrl_syn.sp: $(BUILD)/lacramp_ctrl_syn.v tools/vlog2spice.py
 	$(PYTHON) tools/vlog2spice.py $< --cells $(STDCELL_SPICE) --top lacramp_ctrl \
 	    --name lacramp_ctrl_syn --ports "$(CTRL_PORTS)" -o $@
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# Each drawn block is one Magic script, run in build/layout, which writes
+# CELL.gds there. Nothing of it is committed.
+
+MAGIC        := magic -dnull -noconsole
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE   ?= python3
+LAYOUT_CELLS := lacramp_holdcap lacramp_sink lacramp_comp
+
+layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout:
+	mkdir -p $@
+
+$(BUILD)/layout/%.gds: layout/%.tcl | $(BUILD)/layout
+	cd $(BUILD)/layout && $(MAGIC) -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 \
+	    || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout: $< wrote no $@"; tail -20 $(BUILD)/layout/$*.log; exit 1; }
+
+# The pictures in doc/ are made from the layouts just built.
+layout-png: layout
+	for cell in $(LAYOUT_CELLS); do \
+	    $(PYTHON_EXE) tools/layout_png.py $(BUILD)/layout/$$cell.gds doc/$$cell.png || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Simulation and sign-off

@@ -29,5 +29,6 @@ Cw_vbnc  VBNC  VSS  15f     $ bias to sink cascodes, about 100 um
 Cw_vbp   VBP   VSS  15f     $ bias to comparator, about 100 um
 Cw_vth   VTH   VSS  20f     $ threshold pin to comparator, about 150 um
 Cw_trip  TRIP  VSS  10f     $ comparator to KEY latch, about 60 um
+Cw_hold  HOLD  VSS  25f     $ switch to array to sink and comparator
 
 .ends lacramp_core

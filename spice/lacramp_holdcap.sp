@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 * Sixteen equal units in a 4 x 4 array. The top plate (PLUS) is on HOLD.
 
-XC1    HOLD   VSS    cap_cmim w=8.62u l=8.62u  $ 113 fF, HOLD then carries 2.0 pF at 0.65 V with its parasitics
+XC1    HOLD   VSS    cap_cmim w=8.62u l=8.62u  $ 113 fF, HOLD then carries 2.0 pF at 0.65 V with device and wire loads
 XC2    HOLD   VSS    cap_cmim w=8.62u l=8.62u  $ unit
 XC3    HOLD   VSS    cap_cmim w=8.62u l=8.62u  $ unit
 XC4    HOLD   VSS    cap_cmim w=8.62u l=8.62u  $ unit
@@ -25,6 +25,16 @@ XC13   HOLD   VSS    cap_cmim w=8.62u l=8.62u  $ unit
 XC14   HOLD   VSS    cap_cmim w=8.62u l=8.62u  $ unit
 XC15   HOLD   VSS    cap_cmim w=8.62u l=8.62u  $ unit
 XC16   HOLD   VSS    cap_cmim w=8.62u l=8.62u  $ unit
-CWH    HOLD   VSS    25f                       $ wire estimate, switch to array to sink and comparator
+
+* ------------------------------------------------------------------------------
+* Dummy ring
+* ------------------------------------------------------------------------------
+* Four MIM strips 1.80 um outside the array give the outer units the same
+* neighbours as the inner ones. Both plates are on VSS.
+
+XD1    VSS    VSS    cap_cmim w=47.48u l=2u    $ north strip, spans the corners
+XD2    VSS    VSS    cap_cmim w=47.48u l=2u    $ south strip
+XD3    VSS    VSS    cap_cmim w=2u     l=39.88u $ west strip, as long as the array
+XD4    VSS    VSS    cap_cmim w=2u     l=39.88u $ east strip
 
 .ends lacramp_holdcap
