@@ -117,6 +117,36 @@ test-rtl: rtl $(BUILD)/tb_code.vvp $(BUILD)/tb_inl.vvp $(BUILD)/tb_ctrl.vvp
 	    fi; \
 	done | tee -a $(RESULTS)
 
+	@# noise bench post script on typed densities, written to raw files here
+	@for case in tests/cases/noise_post/*/; do \
+	    name=noise_post_$$(basename $$case); folder=$(BUILD)/tests/$$name; \
+	    rm -rf $$folder; mkdir -p $$folder; cp $$case/run.log $$folder/; \
+	    cut=""; [ -e $$case/cut ] && cut="--cut $$(cat $$case/cut)"; \
+	    [ -e $$case/no_raw ] || $(PYTHON) tests/write_raw.py $$case/table.txt $$folder/sink_flicker.raw $$cut; \
+	    output=$$(SIGNOFF_DIR=$$folder $(PYTHON) benches/noise_post.py 2> /dev/null); status=$$?; \
+	    if [ "$$(cat $$case/expect)" = fail ]; then \
+	        if [ $$status -ne 0 ]; then echo "PASS $$name"; else echo "FAIL $$name exit status 0"; fi; \
+	    elif [ $$status -eq 0 ] && [ "$$output" = "$$(cat $$case/expect)" ]; then \
+	        echo "PASS $$name"; \
+	    else \
+	        echo "FAIL $$name status $$status"; \
+	    fi; \
+	done | tee -a $(RESULTS)
+
+	@# power bench input edges on typed waveforms
+	@for case in tests/cases/power_edges/*/; do \
+	    name=power_edges_$$(basename $$case); \
+	    output=$$($(PYTHON) benches/power.py --edges $$case/inputs.txt 1.2 2> /dev/null); status=$$?; \
+	    first=$$(printf '%s\n' "$$output" | head -1); \
+	    if [ "$$(cat $$case/expect)" = fail ]; then \
+	        if [ $$status -ne 0 ]; then echo "PASS $$name"; else echo "FAIL $$name exit status 0"; fi; \
+	    elif [ $$status -eq 0 ] && [ "$$first" = "$$(cat $$case/expect)" ]; then \
+	        echo "PASS $$name"; \
+	    else \
+	        echo "FAIL $$name status $$status"; \
+	    fi; \
+	done | tee -a $(RESULTS)
+
 	@# summary
 	@awk 'BEGIN { while ((getline line < "tests/misses.txt") > 0) { split(line, field, " "); \
 	                  if (field[1] != "" && field[1] !~ /^#/) listed[field[1]] = 1 } } \
@@ -177,25 +207,65 @@ CONFIG := signoff/lacramp.toml
 BENCH  ?= convert
 CORNER ?= typ
 
-sim: rtl syn
+sim: rtl syn layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-convert: rtl
-	signoff sim $(CONFIG) single --corner typ
+convert: rtl layout
+	signoff sim sweeps/lacramp.toml single --corner typ
 
-# The controller as some 9,000 PSP transistors takes over an hour of CPU, so
-# the power bench runs here instead of in CI.
-power: rtl syn
+power: rtl syn layout
 	signoff sim sweeps/lacramp.toml power --corner typ
 
 # The front end alone at the three convert inputs: switch step and ramp INL.
-pedestal:
+pedestal: layout
 	signoff sim sweeps/lacramp.toml pedestal --corner $(CORNER)
 
-test: rtl syn test-rtl
-	signoff run $(CONFIG)
-	@echo "Open items in signoff/pending:"
-	@cat signoff/pending
+# ------------------------------------------------------------------------------
+# Runs outside CI
+# ------------------------------------------------------------------------------
+# make crossings: each block's shortest bench at the crossed corners of
+# sweeps/crossings.corners.toml, one run a folder under build/crossings.
+# make mismatch: the full-scale bench over the ten fixed seeds of
+# sweeps/mismatch.toml at the slow and cold corners. Both print every row's
+# verdict and fail if one is missed.
+
+CROSSED         := ff_low_hot ff_high_hot tt_rc_wcs tt_rc_bcs ss_rc_bcs ff_rc_wcs
+CROSSED_BENCHES := track ring holdcap sink comp
+CROSSED_RUNS    := $(foreach corner,$(CROSSED),$(foreach bench,$(CROSSED_BENCHES),$(BUILD)/crossings/$(bench).$(corner).log))
+MISMATCH_RUNS   := $(BUILD)/mismatch/fullscale.log
+JOBS            ?= 8
+
+.PHONY: crossings mismatch
+
+crossings: $(CROSSED_RUNS)
+	@grep -h -E "^(row |[a-z_]+ [a-z_]+: ngspice|FAILED)" $^ || true
+	@! grep -l -E "^FAILED|, missed|, not met" $^
+
+mismatch: $(MISMATCH_RUNS)
+	@grep -h -E "^(row |FAILED)" $^ || true
+	@! grep -l -E "^FAILED|, missed|, not met" $^
+
+$(BUILD)/crossings/%.log: | rtl syn layout
+	@mkdir -p $(@D)
+	@bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
+	case $$bench in holdcap|sink|comp) config=sweeps/crossings_$$bench.toml ;; *) config=sweeps/crossings.toml ;; esac; \
+	signoff sim $$config $$bench --corner $$corner --out $(BUILD)/crossings/$* > $@ 2>&1 || echo "FAILED $$bench at $$corner" >> $@
+
+$(BUILD)/mismatch/%.log: | rtl syn layout
+	@mkdir -p $(@D)
+	@signoff sim sweeps/mismatch.toml $* --corner slow,cold -j $(JOBS) --out $(BUILD)/mismatch/$* > $@ 2>&1 || echo "FAILED $*" >> $@
+
+# Every configuration in signoff/, the drawn blocks first. A failed one does
+# not stop the others, but fails the target.
+CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG)
+
+test: rtl syn layout test-rtl
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Open items in signoff/pending:"; \
+	cat signoff/pending; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Cleaning

@@ -1,6 +1,6 @@
-lacramp convert bench: 0.40, 0.65 and 0.90 V back to back
+lacramp convert bench: 0.30 V under range, then 0.40, 0.65 and 0.90 V back to back
 * ==============================================================================
-* convert.sp   Whole converter, three conversions back to back
+* convert.sp   Whole converter, four conversions back to back
 * ==============================================================================
 
 .include $ROOT/benches/lib/harness.sp
@@ -11,19 +11,27 @@ lacramp convert bench: 0.40, 0.65 and 0.90 V back to back
 * ------------------------------------------------------------------------------
 * Input
 * ------------------------------------------------------------------------------
-* 0.65 V arrives two periods after the first edge 0 and 0.90 V seventeen
-* periods after it. At every corner both steps fall while the switch is open,
-* so each conversion tracks its step from the previous residue.
-VINS   vin_src  0   pwl(0 0.40 {tstart+2*period} 0.40 {tstart+2*period+1n} 0.65
-+                       {tstart+17*period} 0.65 {tstart+17*period+1n} 0.90)
+* The first conversion takes 0.30 V, below the threshold, so the comparator
+* has tripped before RAMP rises and the conversion ends at kf = 2, with a
+* code near the offset. 0.40 V arrives one and a half periods after its edge
+* 0, 0.65 V two periods after the edge 0 of the 0.40 V conversion (eleven
+* periods after the first) and 0.90 V seventeen periods after that. At every
+* corner each step falls while the switch is open, so each conversion tracks
+* its step from the previous residue.
+VINS   vin_src  0   pwl(0 0.30 {tstart+1.5*period} 0.30 {tstart+1.5*period+1n} 0.40
++                       {tstart+13*period} 0.40 {tstart+13*period+1n} 0.65
++                       {tstart+28*period} 0.65 {tstart+28*period+1n} 0.90)
 RIN    vin_src  vin      500
+
+* Half the tolerance and step of the other converter benches: with reltol
+* 1e-3 and 100 ps the INL figure moved by 0.25 LSB against 5e-4 and 50 ps,
+* and by nothing from there to 2.5e-4 and 25 ps (typical corner, extracted).
+.option reltol=5e-4
 
 .control
 set num_threads=1
 .include $ROOT/benches/lib/save.inc
-* Steps of at most 100 ps: on the slow approach to a trip, longer steps ran
-* into the comparator's regeneration and stopped the run (timestep too small).
-tran 10p 580n 0 100p
+tran 10p 645n 0 50p
 rusage time
 
 let half = v(vdd)[0] / 2
@@ -37,16 +45,21 @@ let worst_ring = 0
 * Each conversion
 * ------------------------------------------------------------------------------
 let nth = 1
-foreach label 040 065 090
+foreach label 030 040 065 090
 .include $ROOT/benches/lib/conversion.inc
-  echo "$label $&dout $&dfrac $&errbit" >> codes.txt
+  if nth gt 1
+    echo "$label $&dout $&dfrac $&errbit" >> codes.txt
+  end
   echo "dout_$label = $&dout"
   echo "dfrac_$label = $&dfrac"
   echo "err_$label = $&errbit"
   echo "t_conv_ns_$label = $&tconv"
   echo "ring_periods_$label = $&ring"
+  let trip_ns = (ttrip - tedge0) * 1e9
+  echo "trip_ns_$label = $&trip_ns"
   let code_$label = code
   let dout_$label = dout
+  let err_$label = errbit
   if ring gt worst_ring
     let worst_ring = ring
   end
@@ -66,6 +79,24 @@ end
 * Figures
 * ------------------------------------------------------------------------------
 let gain = (code_090 - code_040) / 853.33
+
+* under range: ERR low, a code below that of 0.40 V, and one strobe before
+* the next edge 0
+let under = 0
+if err_030 ne 0
+  let under = under + 1
+end
+if dout_030 ge dout_040
+  let under = under + 1
+end
+let second_edge0 = -1
+let second_valid = -1
+meas tran second_edge0 when v(xdut.trk)=$&half fall=2
+meas tran second_valid when v(valid)=$&half rise=2
+if second_valid lt second_edge0
+  let under = under + 1
+end
+echo "under_range_faults = $&under"
 echo "code_065 = $&dout_065"
 echo "gain = $&gain"
 echo "ring_periods = $&worst_ring"

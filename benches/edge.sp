@@ -1,7 +1,11 @@
-lacramp edge bench: trips at the synchroniser's decision point and near a clock edge
+lacramp edge bench: trips aimed at the synchroniser's decision point and near a clock edge
 * ==============================================================================
-* edge.sp   Trips bisected onto the synchroniser decision point
+* edge.sp   Whole converter, trips aimed at the decision point
 * ==============================================================================
+* benches/edge.py runs benches/edge_probe.sp first and writes what it finds
+* below: the decision point in seconds from the clock edge (DECISION_POINT),
+* the input whose trip lies 20 ps before it (FIRST_INPUT) and the slope from
+* input to trip time in V/s (INPUT_SLOPE).
 
 .include $ROOT/benches/lib/harness.sp
 .include $ROOT/spice/lacramp_ctrl_cosim.sp
@@ -11,18 +15,17 @@ lacramp edge bench: trips at the synchroniser's decision point and near a clock 
 * ------------------------------------------------------------------------------
 * Input
 * ------------------------------------------------------------------------------
-* Conversion 1 takes 0.40 V. Every later input is set by the control script
-* while the previous conversion's switch is open, so that its trip falls near
-* edge 3 after its own edge 0. The trip time that an input gives moves by
-* some 10 ps from one conversion to the next with the history of the sink's
-* filtered bias, so the input only aims a trip, and every figure is taken
-* from the trip times measured. Conversions step by 250 ps until the
-* synchroniser's decision at edge 3 changes, bisect seven times, and then
-* six conversions aim trips 2 ps and 20 ps either side of the bisected point
-* and 50 ps either side of the clock edge itself. The slope from input to
-* trip time is the secant through the first two conversions near edge 3,
-* 250 ps apart.
-VINS   vin_src  0   pwl(0 0.40 1 0.40)
+* Each conversion's input is set by the control script while the previous
+* conversion's switch is open, so that its trip falls at an aimed time near
+* edge 3 after its own edge 0: 20 ps and 2 ps either side of the decision
+* point, then 50 ps either side of the clock edge itself. The same input
+* gives trips some 10 ps apart from one conversion to the next, with the
+* history of the sink's filtered bias, so an input only aims a trip, and
+* every figure is taken from the trip times measured. Each aim starts from
+* the last conversion's input and trip with the probe's slope. Where no trip
+* that edge 3 took lies within 10 ps of one that it did not, up to four more
+* conversions aim at the middle of the closest such pair.
+VINS   vin_src  0   pwl(0 FIRST_INPUT 1 FIRST_INPUT)
 RIN    vin_src  vin      500
 
 .control
@@ -33,17 +36,18 @@ let period = 5.7693e-9
 let tfirst = 2e-9
 let target = 3
 let step = period / 2
-let reach = 250e-12
-let halvings = 7
-let most = 24
+let x_point = DECISION_POINT
+let slope = INPUT_SLOPE
+let extra_most = 4
+let most = 10
 
-* offsets of the aimed trips from the bisected point (0 to 3) or from the
-* clock edge (4 and 5)
+* aimed trips from the decision point (0 to 3) or from the clock edge (4, 5);
+* the first is aimed by the probe's input
 let offset = vector(6)
 let offset[0] = -20e-12
-let offset[1] = -2e-12
-let offset[2] = 2e-12
-let offset[3] = 20e-12
+let offset[1] = 20e-12
+let offset[2] = -2e-12
+let offset[3] = 2e-12
 let offset[4] = -50e-12
 let offset[5] = 50e-12
 
@@ -54,21 +58,20 @@ let offset[5] = 50e-12
 * decides, and stays high to kf + 1. A poll every half period sees it rise
 * early enough to step the input before the switch closes. An edge-3 decision
 * ("made") gives SYNC between edges 3 and 4.
-* phase 0: stepping out, 1: bisecting, 2: aiming, 3: last conversion running
+* aiming is cleared when the last conversion is running
 let vin = vector(most)
 let made = vector(most)
 let xtrip = vector(most)
-let vin[0] = 0.40
-let vnow = 0.40
-let phase = 0
-let placed = 0
-let halved = 0
-let x_point = 0
-let v_point = 0
-let v_made = 0
-let v_missed = 0
-let have_made = 0
-let have_missed = 0
+let vin[0] = FIRST_INPUT
+let vnow = FIRST_INPUT
+let aiming = 1
+let placed = 1
+let extra = 0
+let x_next = 0
+let vnext = FIRST_INPUT
+let pair_apart = 1
+let pair_made = 0
+let pair_missed = 0
 stop when time gt 1n
 * Steps of at most 100 ps: on the slow approach to a trip, longer steps ran
 * into the comparator's regeneration and stopped the run (timestep too small).
@@ -78,10 +81,10 @@ let trace = v(xdut.sync)
 let was_high = trace[length(trace) - 1] gt half
 let polls = 0
 let c = 0
-while phase lt 3
+while aiming
 .include $ROOT/benches/lib/advance.inc
   let polls = polls + 1
-  if polls gt 900
+  if polls gt 600
     echo "error: conversion $&c did not synchronise"
     quit 1
   end
@@ -103,82 +106,51 @@ while phase lt 3
       quit 1
     end
     let tedge0 = tfirst + floor((ttrk - tfirst) / period) * period
-    let made_now = floor((tsync - tedge0) / period) eq target
-    let made[c] = made_now
+    let made[c] = floor((tsync - tedge0) / period) eq target
     let xtrip[c] = ttrip - (tedge0 + target * period)
 
-    * slope: from the ramp for conversion 1, then the secant through the
-    * first two conversions near edge 3
-    if c eq 0
-      let ta = tedge0 + period
-      let tb = ttrip - 0.5 * period
-      let hold_a = -1
-      let hold_b = -1
-      meas tran hold_a find v(xdut.xcore.hold) at=$&ta
-      meas tran hold_b find v(xdut.xcore.hold) at=$&tb
-      let slope = (hold_a - hold_b) / (tb - ta)
-      echo "slope_v_per_us = $&slope"
-    end
-    if c eq 2
-      let slope = (vin[2] - vin[1]) / (xtrip[2] - xtrip[1])
+    * the closest pair across the decision so far
+    let pair_apart = 1
+    let i = 0
+    while i le c
+      let j = 0
+      while j le c
+        if made[i] and (made[j] eq 0)
+          let apart = abs(xtrip[j] - xtrip[i])
+          if apart lt pair_apart
+            let pair_apart = apart
+            let pair_made = xtrip[i]
+            let pair_missed = xtrip[j]
+          end
+        end
+        let j = j + 1
+      end
+      let i = i + 1
     end
 
-    * the search on inputs; a trip that made the edge was early, so its input
-    * was high
-    if c gt 0 and phase lt 2
-      if made_now eq 1
-        let have_made = 1
-        let v_made = vin[c]
+    * next aim: the rest of the six offsets, then the middle of the
+    * closest pair
+    if placed lt 6
+      if placed lt 4
+        let x_next = x_point + offset[placed]
       else
-        let have_missed = 1
-        let v_missed = vin[c]
+        let x_next = offset[placed]
       end
-      if phase eq 1
-        let halved = halved + 1
-      end
-      if phase eq 0 and have_made and have_missed
-        let phase = 1
-      end
-      if phase eq 1 and halved ge halvings
-        let phase = 2
-        let x_point = xtrip[c]
-        let v_point = vin[c]
-      end
-    end
-
-    * next input
-    if phase eq 0
-      if c eq 0
-        let vnext = vin[0] + slope * (-150e-12 - xtrip[0])
+      let placed = placed + 1
+    else
+      if (pair_apart le 10e-12) or (extra ge extra_most)
+        let aiming = 0
       else
-        if made_now eq 1
-          let vnext = vin[c] + slope * reach
-        else
-          let vnext = vin[c] - slope * reach
-        end
+        let x_next = (pair_made + pair_missed) / 2
+        let extra = extra + 1
       end
     end
-    if phase eq 1
-      let vnext = (v_made + v_missed) / 2
-    end
-    if phase eq 2
-      if placed eq 6
-        let phase = 3
-      else
-        if placed lt 4
-          let x_next = x_point + offset[placed]
-        else
-          let x_next = offset[placed]
-        end
-        let vnext = v_point + slope * (x_next - x_point)
-        let placed = placed + 1
-      end
-    end
-    if c ge most - 1 and phase lt 3
-      echo "error: the search did not end within $&most conversions"
+    if c ge most - 1 and aiming
+      echo "error: the aims did not end within $&most conversions"
       quit 1
     end
-    if phase lt 3
+    if aiming
+      let vnext = vin[c] + slope * (x_next - xtrip[c])
       let vin[c + 1] = vnext
       let t_step = tnow + 0.2e-9
       let t_stepb = t_step + 1e-9
@@ -203,8 +175,7 @@ rusage time
 * by the scatter of the decision itself). The code step compares each trip
 * that made the edge with each that did not, within 10 ps of it (20 ps for
 * the wider figure), after taking out the code that the time between them is
-* worth, 32 LSB a period. Trips scatter by some 10 ps about their aim, so a
-* narrower pair is not found at every corner. A pair must exist.
+* worth, 32 LSB a period. A pair within 10 ps must exist.
 let tend = time[length(time) - 1]
 let codes = vector(total)
 let worst_ring = 0
@@ -225,7 +196,7 @@ let latest_made = -1
 let earliest_missed = 1
 let step_2 = -1
 let step_20 = -1
-let i = 1
+let i = 0
 while i lt total
   let made_i = made[i]
   let x_i = xtrip[i]
@@ -239,7 +210,7 @@ while i lt total
       let earliest_missed = x_i
     end
   end
-  let j = 1
+  let j = 0
   while j lt total
     let made_j = made[j]
     let x_j = xtrip[j]
@@ -268,6 +239,7 @@ if step_2 lt 0
 end
 let decision_ps = (latest_made + earliest_missed) / 2 * 1e12
 let window_ps = (latest_made - earliest_missed) * 1e12
+echo "conversions = $&total"
 echo "decision_ps = $&decision_ps"
 echo "decision_overlap_ps = $&window_ps"
 echo "code_step_20ps_lsb = $&step_20"

@@ -55,6 +55,7 @@ RINK   vink   vik    500                   $ shaper output resistance
 XBK    ibk    vbnk   vbnck  vbpk   vdd    0      lacramp_bias
 XSWK   vik    hk     ctlhi  ctllo  vdd    0      lacramp_switch
 XCHK   hk     0      lacramp_holdcap
+CWHK   hk     0      25f                   $ HOLD wire estimate as in lacramp_core
 XSK    hk     ctllo  ctlhi  vbnk   vbnck  vdd    0      lacramp_sink
 XCK    vth    hk     tripk  vbpk   vdd    0      lacramp_comp
 XLK    lo     tripk  ctlhi  lo     keyk   ckk    synck  vdd    0      lacramp_tdcctl
@@ -93,6 +94,7 @@ VHH    hh     0      0.65 ac 1
 XBH    ibh    vbnh   vbnch  vbph   vdd    0      lacramp_bias
 XSWH   vih    hh     ctllo  ctlhi  vdd    0      lacramp_switch
 XCHH   hh     0      lacramp_holdcap
+CWHH   hh     0      25f                   $ HOLD wire estimate as in lacramp_core
 XSH    hh     ctlhi  ctllo  vbnh   vbnch  vdd    0      lacramp_sink
 XCH    vth    hh     triph  vbph   vdd    0      lacramp_comp
 XLH    lo     triph  ctlhi  lo     keyh   ckh    synch  vdd    0      lacramp_tdcctl
@@ -147,7 +149,7 @@ alter vinn dc = $&vtrip
 * var(Q) = integral of Si(f) (sin(pi f T) / (pi f))^2 df, with T the time of a
 * 0.60 V ramp at this sink current and hold capacitance. Above 4.25 / T, where
 * sin^2 is at its mean, the weight uses 1/2 in place of sin^2.
-noise v(hs) vhs dec 100 $flow 10g 1
+noise v(hs) vhs dec 100 $flow 10g
 setplot previous
 let tramp = $chold_v * 0.60 / $isink_v
 let f     = frequency
@@ -155,19 +157,22 @@ let n     = length(f)
 let above = f gt (4.25 / tramp)
 let wt    = (1 - above) * (sin(pi * f * tramp) / (pi * f))^2 + above / (2 * (pi * f)^2)
 let gtot  = (onoise_spectrum / 1k)^2 * wt
-* flicker of the sink main device and its reference, by schematic device name
-let gfl   = (onoise_n.xss.xm1.nsg13_lv_nmos_flicker^2 + onoise_n.xbs.xmr.nsg13_lv_nmos_flicker^2) / 1k^2 * wt
 let seg   = (gtot[1,n-1] + gtot[0,n-2]) * (f[1,n-1] - f[0,n-2]) / 2
 let qtot  = mean(seg) * length(seg)
-let seg   = (gfl[1,n-1] + gfl[0,n-2]) * (f[1,n-1] - f[0,n-2]) / 2
-let qfl   = mean(seg) * length(seg)
 let vsink = sqrt(qtot) / $chold_v
-let vfl   = sqrt(qfl) / $chold_v
-let vsth  = sqrt(qtot - qfl) / $chold_v
 set tramp_v = "$&tramp"
 set vsink_v = "$&vsink"
-set vfl_v   = "$&vfl"
-set vsth_v  = "$&vsth"
+
+* The same densities device by device, on a coarser grid, for the flicker
+* share. The drawn sink's devices are named by its extraction, so
+* benches/noise_post.py takes the flicker generator of every device under
+* xss, and of the reference xbs.xmr, from the file written here.
+noise v(hs) vhs dec 10 $flow 10g 1
+setplot previous
+let f     = frequency
+let above = f gt (4.25 / $tramp_v)
+let wt    = (1 - above) * (sin(pi * f * $tramp_v) / (pi * f))^2 + above / (2 * (pi * f)^2)
+write sink_flicker.raw
 
 * sampling noise on HOLD with the switch closed
 noise v(hk) vink dec 20 $flow 10g
@@ -209,8 +214,7 @@ if $?failed
 else
   let vn_uv   = sqrt($vktc_v^2 + $vsink_v^2 + $vcmp_v^2) * 1e6
   let ktc_uv  = $vktc_v * 1e6
-  let sth_uv  = $vsth_v * 1e6
-  let fl_uv   = $vfl_v * 1e6
+  let sink_uv = $vsink_v * 1e6
   let cmp_uv  = $vcmp_v * 1e6
   let hold_pf = $chold_v * 1e12
   let ramp_ns = $tramp_v * 1e9
@@ -218,8 +222,7 @@ else
   echo "ramp_full_scale_ns = $&ramp_ns"
   echo "comparator_gain = $gain_v"
   echo "ktc_uv = $&ktc_uv"
-  echo "sink_thermal_uv = $&sth_uv"
-  echo "flicker_uv = $&fl_uv"
+  echo "sink_uv = $&sink_uv"
   echo "comparator_uv = $&cmp_uv"
   echo "flicker_f_low_hz = $flow"
   echo "vn_uv = $&vn_uv"

@@ -1,11 +1,15 @@
-lacramp power bench: back-to-back conversions at the bottom of the range
+lacramp power bench, converter: back-to-back conversions at the bottom of the range
 * ==============================================================================
-* power.sp   Supply power while converting back to back
+* power.sp   Supply power of the converter around its logic
 * ==============================================================================
+* The converter with the co-simulated controller: front end, TDC and the
+* cells at the logic boundary draw from VDD. The controller's own supply is
+* taken by benches/power_logic.sp from the logic inputs recorded here.
 
 .include $ROOT/benches/lib/harness.sp
-.include $ROOT/build/lacramp_ctrl_syn.sp
-.include $ROOT/spice/lacramp_ctrl_gates.sp
+.include $ROOT/spice/lacramp_ctrl_cosim.sp
+.model lacramp_ctrl_vvp d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/lacramp_ctrl_cosim.vvp"]
 
 * ------------------------------------------------------------------------------
 * Input
@@ -16,25 +20,14 @@ lacramp power bench: back-to-back conversions at the bottom of the range
 VINS   vin_src  0        0.36
 RIN    vin_src  vin      500
 
-* ------------------------------------------------------------------------------
-* Controller supply
-* ------------------------------------------------------------------------------
-* Same level as VDD, ramped up over 5 ns while reset is held, so the logic
-* starts from a power-up instead of an operating point (lacramp_ctrl_gates.sp).
-* The ramp needs the tighter tolerance below; at the default one ngspice stops
-* with a time step too small.
-.global vdd_logic
-VLOG   vdd_logic 0   pwl(0 0 0.5n 0 5.5n {vdd})
-.option reltol=1e-4
-
 .control
 set num_threads=1
-save v(vdd) v(xdut.trk) i(vdd) i(vlog)
-stop when time gt 12n
-tran 10p 128n 0 1n
-delete all
-option reltol=1e-3
-resume
+save v(vdd) i(vdd) v(xdut.trk) v(xdut.clkl) v(xdut.rstl) v(xdut.convl) v(xdut.syncl)
++ v(xdut.ql0) v(xdut.ql1) v(xdut.ql2) v(xdut.ql3) v(xdut.ql4) v(xdut.ql5) v(xdut.ql6)
++ v(xdut.ql7) v(xdut.ql8) v(xdut.ql9) v(xdut.ql10) v(xdut.ql11) v(xdut.ql12) v(xdut.ql13)
++ v(xdut.ql14) v(xdut.ql15) v(xdut.ql16) v(xdut.ql17) v(xdut.ql18) v(xdut.ql19) v(xdut.ql20)
++ v(xdut.ql21) v(xdut.ql22) v(xdut.ql23) v(xdut.ql24)
+tran 10p 132n 0 100p
 rusage time
 
 * ------------------------------------------------------------------------------
@@ -57,14 +50,24 @@ let t_from = tfirst + floor((ttrk1 - tfirst) / period) * period
 let t_to = tfirst + floor((ttrk2 - tfirst) / period) * period
 let cycle = (t_to - t_from) / period
 let analog = -1
-let logic = -1
 meas tran analog avg i(vdd) from=$&t_from to=$&t_to
-meas tran logic avg i(vlog) from=$&t_from to=$&t_to
-let vsupply = v(vdd)[0]
-let power_logic = -logic * vsupply * 1e3
-let power = (-analog - logic) * vsupply * 1e3
+if analog gt 0
+  echo "error: the supply delivers no current"
+  quit 1
+end
+let power_analog = -analog * v(vdd)[0] * 1e3
+let from_ns = t_from * 1e9
+let to_ns = t_to * 1e9
 echo "cycle_periods = $&cycle"
-echo "power_logic_mw = $&power_logic"
-echo "power_mw = $&power"
+echo "window_from_ns = $&from_ns"
+echo "window_to_ns = $&to_ns"
+echo "power_analog_mw = $&power_analog"
+
+* logic inputs as the boundary cells drive them
+wrdata logic_inputs.txt v(xdut.clkl) v(xdut.rstl) v(xdut.convl) v(xdut.syncl)
++ v(xdut.ql0) v(xdut.ql1) v(xdut.ql2) v(xdut.ql3) v(xdut.ql4) v(xdut.ql5) v(xdut.ql6)
++ v(xdut.ql7) v(xdut.ql8) v(xdut.ql9) v(xdut.ql10) v(xdut.ql11) v(xdut.ql12) v(xdut.ql13)
++ v(xdut.ql14) v(xdut.ql15) v(xdut.ql16) v(xdut.ql17) v(xdut.ql18) v(xdut.ql19) v(xdut.ql20)
++ v(xdut.ql21) v(xdut.ql22) v(xdut.ql23) v(xdut.ql24)
 .endc
 .end

@@ -14,7 +14,9 @@ specification, the locked limits and the plan. They worked concrete cases
 through it by hand calculation with the kit's files, ran no simulation, and
 reported only faults that they could show. The plan was corrected for each
 finding, and no limit was eased. A second reading of the corrected plan
-against the specification added cases S1 to S3. The tables below give, for
+against the specification added cases S1 to S3, a review of the first cut
+of the whole converter added D1 to D6, and a review of the changed
+verification plan added the cases of section 6. The tables below give, for
 each finding, the failing case, its severity, the fix and the test or run
 that covers it in the project as now built. A run that is not built yet is
 named as such and listed in signoff/pending.
@@ -51,8 +53,9 @@ The first review's findings are listed in the following table.
      - KEY latch set by TRIP and RAMP, clear-dominant on CLR_N; CLR_N
        clears the synchroniser and counters from kf + 1 to the next edge 0
        and in reset; the capture array is not cleared.
-     - convert bench (three conversions back to back in one transient).
-       The under-range input (0.30 V) is not yet in a bench.
+     - convert bench (four conversions back to back in one transient),
+       whose first input, 0.30 V, is below the threshold (project row
+       under_range).
    * - R3
      - KEY cleared on the calibration capture edge moved the gated stage
        80 to 100 ps before the capture clock, corrupting a phase bit and at
@@ -108,25 +111,25 @@ The first review's findings are listed in the following table.
        while sink mismatch moves the trip by 0.7 T.
      - full scale lost on a quarter of parts
      - Timeout at edge 39; sink and reference area at least 60 um2.
-     - fullscale bench at slow and cold; the mismatch run of fullscale is
-       not built (crossed corners).
+     - fullscale bench at slow and cold; make mismatch (fullscale over ten
+       fixed seeds at slow and cold), results in the README.
    * - R10
      - d_cosim draws no supply current, so half of the power budget was
        invisible to the power bench.
      - power row passes falsely
      - The power bench runs the controller as its synthesised
        sg13g2_stdcell netlist in kit-cell transistors.
-     - power bench, typical corner.
+     - power bench, typical corner (make power, outside CI: see D1).
    * - R11
      - At the cold corner neither half of the transmission gate has
        overdrive near mid-scale, so a 0.65 V step takes 46 ns to settle.
      - fails inl at cold
      - Switch sized for the cold corner within eight periods of track
        time; the tracking error at edge 0 is printed.
-     - convert bench track_err_uv_* at every corner; the step on HOLD as
-       the switch opens, with its gates driven as at the top level, in the
-       pedestal bench (make pedestal); the worst level of the switch
-       (0.57 V) is measured only in a block deck so far.
+     - track bench (project row track_err, 0.1 LSB) at seven levels from
+       0.45 to 0.65 V at every corner; convert bench track_err_uv_*; the
+       step on HOLD as the switch opens in the pedestal bench (make
+       pedestal).
    * - R12
      - About 77 whole conversions at 3 CPU minutes each in CI.
      - CI over its target
@@ -182,4 +185,87 @@ The second reading found the cases in the following table.
      - power row passes falsely
      - The power bench converts back to back just above the threshold
        (0.36 V, kf near 3, a 12-period cycle).
-     - power bench, typical corner.
+     - power bench, typical corner (make power).
+
+4. Review of the first cut
+==========================
+
+The first cut of the whole converter was read as netlists and benches, and
+one short conversion was run at the cold corner with the inner nodes of the
+sink, the bias lines and the ring saved. Its findings are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Power 0.806 mW at typical with 0.36 V back to back, 0.500 mW of it
+       in the controller, and the power bench outside CI. The code path
+       took kf from the free-running count, so its subtraction and output
+       logic saw a new input every period.
+     - fails power
+     - kf is held in a register loaded once a conversion, at edge kf, so
+       every input of the code path holds still between conversions. The
+       power bench became two decks: the converter with the co-simulated
+       controller (front end, TDC and boundary cells) records the
+       controller's inputs, and the controller's kit-cell transistors run
+       alone on them, with the charge into their input pins added.
+     - power bench (make power, typical). The controller alone in
+       transistors takes more CPU time for one conversion cycle than a run
+       in CI may take, so the row is listed in signoff/pending with that
+       reason (lacramp design notes, section 3.7).
+   * - D2
+     - A whole-converter run cost about 0.75 CPU-s per simulated ns, the
+       edge bench spent 23 to 29 CPU-min a corner finding the decision
+       point with whole conversions, and CI took 46 min.
+     - CI over its aim
+     - The edge bench finds the decision point on the front end and the
+       TDC control block alone and converts only the aimed trips (six,
+       and at most four more); the full-scale bench steps at up to 200 ps;
+       the single deck and the power bench run from make targets only.
+     - README CPU table from the CI run.
+   * - D3
+     - Near the end of a ramp at the cold corner the ramp slows by 7 % in
+       the last two periods before the trip.
+     - bottom of the range, noise referral
+     - Measured: the drawn sink's current is flat to 0.11 to 0.19 % from
+       0.40 to 0.90 V and within 0.2 % down to 0.30 V at every corner, so
+       the slowing near the trip (2 to 4 % in the sink bench) comes from
+       the comparator's input capacitance as it turns on, the same for
+       every conversion.
+     - sink bench (row ramp_linearity, with the current from 0.30 to
+       0.95 V and end_slope_pct printed), every corner, extracted.
+   * - D4
+     - RAMP's rising edge kicks HOLD and VBNC recovers over about seven
+       periods, so the slope drifts over the first periods.
+     - INL after extraction
+     - Measured on the extracted sink: the kick and the slope over the
+       first five periods against the settled slope are printed (typical
+       4.5 mV and -3.0 %), and INL is judged on the extracted core.
+     - sink bench (kick_mv, start_slope_pct); convert bench inl on the
+       extracted core, every corner.
+   * - D5
+     - The 0.30 V under-range input and tracking at the switch's worst
+       level at the cold corner were in no CI bench.
+     - untested cases
+     - The convert bench converts 0.30 V first; the track bench measures
+       HOLD - VIN after eight periods of tracking from the ramp residue at
+       seven levels.
+     - project rows under_range and track_err, every corner.
+   * - D6
+     - One conversion's code moved by 0.375 LSB between a 100 ps and a
+       300 ps step cap.
+     - INL figure not converged
+     - At the typical corner on the extracted core, inl_lsb was 0.00 with
+       reltol 1e-3 and 100 ps, 0.25 with 5e-4 and 50 ps, and 0.25 with
+       2.5e-4 and 25 ps (0.50 with 5e-4 and 100 ps, 0.44 with 1e-3 and
+       50 ps). It moved by 0.25 LSB when both were halved, so the convert
+       bench runs at 5e-4 and 50 ps. The codes move in steps of a ring
+       phase, 0.29 LSB at typical.
+     - convert bench, every corner.

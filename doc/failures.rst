@@ -139,12 +139,29 @@ its fix. Figures come from schematic simulations unless stated.
   because it did not know the kit cells' pin directions. The script now reads
   the Liberty with read_liberty -lib first.
 
-3.6 Power above its limit at the shortest cycle (open)
-  With conversions of 0.36 V back to back, a 12-period cycle, the power
-  bench gave 0.806 mW at the typical corner against 0.8 mW (make power,
-  schematic, synthesised controller in kit-cell transistors). The
-  controller draws 0.500 mW of it, the front end and TDC 0.306 mW. This is
-  the first recorded attempt; the row stays open in signoff/pending.
+3.6 Power above its limit at the shortest cycle
+  With conversions of 0.36 V back to back, a 12-period cycle, the first
+  power bench gave 0.806 mW at the typical corner against 0.8 mW (make
+  power, schematic, synthesised controller in kit-cell transistors), 0.500
+  mW of it in the controller. The code path took kf from the free-running
+  edge count, so the subtraction that forms W and the output selection saw
+  a new input every period. kf is now a register of its own, loaded through
+  a clock gate only at edge kf, and every input of the code path holds still
+  from its load to the next conversion. POWER_RESULT
+
+3.7 Controller power bench too long for CI
+  The power bench runs the converter with the co-simulated controller, then
+  the controller's kit-cell transistors alone on the inputs recorded there.
+  Three attempts to fit the second deck into the 20 CPU minutes of a CI run
+  failed. (1) The recorded waveforms copied point by point into the
+  sources: the run had not finished after 30 minutes, when signoff stopped
+  it. (2) Each edge of the inputs as one straight ramp, two corners an edge:
+  still 27 CPU minutes without finishing. (3) KLU, a start from every node at
+  0 V with the supply present and reset held in place of a ramped supply,
+  and looser vntol and abstol: 30 ns in 5.5 CPU minutes, about 20 for the
+  123 ns that one cycle needs after reset, with 4 to 6 Newton iterations a
+  point over some 9,500 transistors. The bench runs from make power
+  instead, and the row stays in signoff/pending with that reason.
 
 4. Simulation
 =============
@@ -220,3 +237,97 @@ its fix. Figures come from schematic simulations unless stated.
   trips on either side that lie within 10 ps of each other. A first cut
   with 5 ps found no such pair at the slow corner (closest 5.6 ps, CI run of
   commit 3a5ea90). It fails when no such pair exists.
+
+4.8 Vectors lost between runs
+  The edge probe, which runs one transient a trial, aimed its third trial
+  at the second trial's time. A vector first made after a run belongs to
+  that run's plot, and the next run's plot could not see it, so the
+  assignment failed and the old value stayed. Every vector that outlives a
+  run is now made before the first run.
+
+4.9 Command benches without ROOT
+  The first command bench stopped with "Cannot read environmental variable
+  ROOT": the harness includes its parts through $ROOT, which signoff sets
+  only for the decks that it runs itself. benches/lib/command.py sets it
+  for the decks of the command benches.
+
+4.10 Tracking error read after the switch began to open
+  The first track bench read HOLD - VIN 50 ps before TRK crossed mid-supply
+  and found 8.4 mV at 0.45 V at the cold corner: the buffers had already
+  started to turn the switch off, and the reading held part of the
+  pedestal. The bench now reads 20 ps before the TRK source moves, and gives
+  17 uV at the worst level.
+
+4.11 Flicker term by device name
+  Once the sink was simulated from its extraction, the noise bench stopped
+  with an invalid vector: it took the flicker of the sink's main device by
+  its schematic name, and the extraction names the four fingers on its own.
+  The flicker share is now summed over every device of the sink and the
+  reference by benches/noise_post.py, from a coarser run written to a file.
+
+4.12 A trip counted from the rise of TRIP
+  With 0.30 V first in the convert bench, the bench stopped with conversion
+  4 incomplete: the comparator had tripped before the first ramp, so TRIP
+  rose once fewer than the conversions. A conversion's trip is now the first
+  rise of TRIP after its edge 0, or the rise of RAMP when TRIP is already
+  high then, which is when the ring starts.
+
+4.13 Numerical movement of the INL figure
+  At the typical corner on the extracted core, inl_lsb moved from 0.00 to
+  0.25 LSB when reltol and the step cap were halved from 1e-3 and 100 ps,
+  and not at all when they were halved again (convert bench, four runs).
+  The codes move in steps of one ring phase, 0.29 LSB at typical, so a few
+  picoseconds of trip time can move a code by that much. The convert bench
+  now runs at 5e-4 and 50 ps. The full-scale and edge benches keep 1e-3,
+  because their rows hold differences of 2 and 4 LSB.
+
+4.14 Full-scale bench near the CPU limit of a run
+  The full-scale bench took 18.8 CPU minutes at the fast corner on the
+  extracted core with other runs sharing the machine, close to the 20 that
+  a run may take. With steps of up to 200 ps in place of 100 ps it ran 12 %
+  faster at the cold corner, the corner where longer steps had failed
+  before (4.6), and no code moved by more than 0.75 LSB.
+
+5. Layout
+=========
+
+5.1 Generators draw at the origin
+  The kit's Magic generators reset the box to 0,0, and a first script left
+  an empty GDS because the box was in another cell than the edit cell.
+  Each device is now drawn in a cell of its own and placed with getcell,
+  and the box is set right after each load.
+
+5.2 Fixed bounding box of the capacitor generator
+  cap_cmim_draw leaves the last unit's outline as the cell's fixed bounding
+  box, which was written as a boundary around one unit. The property is
+  removed after each call.
+
+5.3 Vias missing from the GDS
+  The kit's via procedures measure the box in internal units, so under
+  "units microns" they refused a 0.2 um box and drew nothing, with no
+  error. The scripts switch to internal units around each call.
+
+5.4 Rules met while wiring
+  Guard rings too close to an uncontacted gate (pSD.i, pSD.j), gate pads
+  and via landings under the minimum metal area (M1.d, M2.d), a gate bar
+  joined over the source and drain strips (M2.b), N+ active more than
+  20 um from a substrate tie (LU.b), and a 15 nm sliver from a rectangle
+  given with its corners reversed. Each was fixed in the script where it
+  was drawn: both gate pads kept on every device, pads lengthened away from
+  the diffusion, one pad a finger on the MOS capacitor, a p+ ring round the
+  sink, and ordered corners.
+
+5.5 Resistor layers dropped by Magic
+  Magic writes rhigh without nSD (7/0) and EXTBlock (111/0), so LVS found no
+  resistor in the sink. The script writes the two layers as a small cell of
+  their own, read back read-only before the GDS is written.
+
+5.6 Comparator load dummies
+  LVS found one NMOS too many on na: the end fingers of the interdigitated
+  load share their drain diffusion with the dummies, which are then real
+  devices. They are in the schematic (XDUM1, XDUM2, gate, source and body
+  on VSS).
+
+5.7 Integer division in a script
+  "$width / 2" with a width of 1 gave 0 in Tcl, which placed the 1 um
+  switches of the sink 0.5 um low. The scripts divide by 2.0.

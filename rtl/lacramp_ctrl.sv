@@ -44,7 +44,9 @@ module lacramp_ctrl (
     logic        track_clock;
     logic        start_clock;
     logic        fine_clock;
+    logic        kf_clock;
     logic        load_clock;
+    logic [5:0]  kf;
 
     logic [24:0] word;
     logic [4:0]  word_cycles;
@@ -227,13 +229,26 @@ module lacramp_ctrl (
     // ------------------------------------------------------------------------------
     // Code
     // ------------------------------------------------------------------------------
-    // Multicycle paths start at the latch and at the fine registers, both on the
-    // falling edge kf + 1/2, and end at the output registers at kf + 3, two and
-    // a half periods later. kf is taken from the edge count, which reads kf + 3
-    // at that edge, so this one input is an ordinary single-cycle path.
+    // kf is kept at edge kf, when the edge count reads kf, so every input of the
+    // code path holds still from its load to the next conversion, and the path
+    // draws no power in the periods between. Multicycle paths start at kf, at
+    // the latch and at the fine registers (kf + 1/2), and end at the output
+    // registers at kf + 3, two and a half periods later at the least.
+
+    lacramp_clock_gate kf_gate (
+        .CLK       (CLK),
+        .ENABLE    ((RAMP & SYNC) | ~RST_N),
+        .GATED_CLK (kf_clock)
+    );
+
+    always_ff @(posedge kf_clock or negedge RST_N)
+        if (!RST_N)
+            kf <= 6'd0;
+        else
+            kf <= edge_index;
 
     lacramp_ratio ratio (
-        .KF          (edge_index - 6'd3),
+        .KF          (kf),
         .FINE_CYCLES (fine_cycles),
         .FINE_PHASE  (fine_phase),
         .FINE_BAD    (fine_bad),

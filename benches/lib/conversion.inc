@@ -11,12 +11,26 @@
 * ------------------------------------------------------------------------------
 let ttrk = -1
 meas tran ttrk when v(xdut.trk)=$&half fall=$&nth
-let ttrip = -1
-meas tran ttrip when v(xdut.trip)=$&half rise=$&nth
 let tvalid = -1
 meas tran tvalid when v(valid)=$&half rise=$&nth
-if ttrk lt 0 or ttrip lt 0 or tvalid lt 0
-  echo "error: conversion $&nth is incomplete (TRK $&ttrk, TRIP $&ttrip, VALID $&tvalid)"
+if ttrk lt 0 or tvalid lt 0
+  echo "error: conversion $&nth is incomplete (TRK $&ttrk, VALID $&tvalid)"
+  quit 1
+end
+
+* The trip is the first rise of TRIP after the switch opens. An input below
+* the threshold has TRIP high already, and the ring then starts as RAMP
+* rises, which stands for the trip.
+let level = -9
+meas tran level find v(xdut.trip) at=$&ttrk
+let ttrip = -1
+if level gt half
+  meas tran ttrip when v(xdut.ramp)=$&half rise=1 from=$&ttrk
+else
+  meas tran ttrip when v(xdut.trip)=$&half rise=1 from=$&ttrk
+end
+if level lt -1 or ttrip lt 0 or ttrip gt tvalid
+  echo "error: no trip in conversion $&nth (TRIP level $&level, trip $&ttrip)"
   quit 1
 end
 let tedge0 = tfirst + floor((ttrk - tfirst) / period) * period
