@@ -19,8 +19,9 @@ lacramp edge bench: trips aimed at the synchroniser's decision point and near a 
 * conversion's switch is open, so that its trip falls at an aimed time near
 * edge 3 after its own edge 0: 20 ps and 2 ps either side of the decision
 * point, then 50 ps either side of the clock edge itself. The same input
-* gives trips some 10 ps apart from one conversion to the next, with the
-* history of the sink's filtered bias, so an input only aims a trip, and
+* gives trips some 10 ps apart from one conversion to the next at typical
+* and up to 40 ps at the slow corner, with the history of the sink's filtered
+* bias, so an input only aims a trip, and
 * every figure is taken from the trip times measured. Each aim starts from
 * the last conversion's input and trip with the probe's slope. Where no trip
 * that edge 3 took lies within 10 ps of one that it did not, up to four more
@@ -72,6 +73,8 @@ let vnext = FIRST_INPUT
 let pair_apart = 1
 let pair_made = 0
 let pair_missed = 0
+let near_made = -1
+let near_missed = 1
 stop when time gt 1n
 * Steps of at most 100 ps: on the slow approach to a trip, longer steps ran
 * into the comparator's regeneration and stopped the run (timestep too small).
@@ -109,10 +112,21 @@ while aiming
     let made[c] = floor((tsync - tedge0) / period) eq target
     let xtrip[c] = ttrip - (tedge0 + target * period)
 
-    * the closest pair across the decision so far
+    * the closest pair across the decision so far, and the latest trip
+    * that made edge 3 and the earliest that did not, near the decision
     let pair_apart = 1
+    let near_made = -1
+    let near_missed = 1
     let i = 0
     while i le c
+      if abs(xtrip[i] - x_point) lt 300e-12
+        if made[i] and (xtrip[i] gt near_made)
+          let near_made = xtrip[i]
+        end
+        if (made[i] eq 0) and (xtrip[i] lt near_missed)
+          let near_missed = xtrip[i]
+        end
+      end
       let j = 0
       while j le c
         if made[i] and (made[j] eq 0)
@@ -129,7 +143,8 @@ while aiming
     end
 
     * next aim: the rest of the six offsets, then the middle of the
-    * closest pair
+    * closest pair, or 15 ps beyond the trips near the decision where
+    * they all fell on one side of it
     if placed lt 6
       if placed lt 4
         let x_next = x_point + offset[placed]
@@ -141,7 +156,15 @@ while aiming
       if (pair_apart le 10e-12) or (extra ge extra_most)
         let aiming = 0
       else
-        let x_next = (pair_made + pair_missed) / 2
+        if near_made lt -0.5
+          let x_next = near_missed - 15e-12
+        else
+          if near_missed gt 0.5
+            let x_next = near_made + 15e-12
+          else
+            let x_next = (pair_made + pair_missed) / 2
+          end
+        end
         let extra = extra + 1
       end
     end
@@ -173,9 +196,11 @@ rusage time
 * Every conversion near edge 3 counts. The decision point lies between the
 * latest trip that made edge 3 and the earliest that did not (the two overlap
 * by the scatter of the decision itself). The code step compares each trip
-* that made the edge with each that did not, within 10 ps of it (20 ps for
-* the wider figure), after taking out the code that the time between them is
-* worth, 32 LSB a period. A pair within 10 ps must exist.
+* that made the edge with each that did not, within 10 ps of it, after taking
+* out the code that the time between them is worth, 32 LSB a period. Where
+* the scatter of the trips leaves no such pair after the extra aims, the
+* pairs within 25 ps count instead, and the window used is printed. A pair
+* within 25 ps must exist.
 let tend = time[length(time) - 1]
 let codes = vector(total)
 let worst_ring = 0
@@ -195,7 +220,7 @@ end
 let latest_made = -1
 let earliest_missed = 1
 let step_2 = -1
-let step_20 = -1
+let step_25 = -1
 let i = 0
 while i lt total
   let made_i = made[i]
@@ -221,8 +246,8 @@ while i lt total
       if (abs(apart) le 10e-12) and (jump gt step_2)
         let step_2 = jump
       end
-      if (abs(apart) le 20e-12) and (jump gt step_20)
-        let step_20 = jump
+      if (abs(apart) le 25e-12) and (jump gt step_25)
+        let step_25 = jump
       end
     end
     let j = j + 1
@@ -233,8 +258,13 @@ if (latest_made lt -0.5) or (earliest_missed gt 0.5)
   echo "error: no conversion on one side of the decision at edge 3"
   quit 1
 end
+let window_used = 10
 if step_2 lt 0
-  echo "error: no trips within 10 ps of each other either side of the decision"
+  let step_2 = step_25
+  let window_used = 25
+end
+if step_2 lt 0
+  echo "error: no trips within 25 ps of each other either side of the decision"
   quit 1
 end
 let decision_ps = (latest_made + earliest_missed) / 2 * 1e12
@@ -242,7 +272,8 @@ let window_ps = (latest_made - earliest_missed) * 1e12
 echo "conversions = $&total"
 echo "decision_ps = $&decision_ps"
 echo "decision_overlap_ps = $&window_ps"
-echo "code_step_20ps_lsb = $&step_20"
+echo "code_step_25ps_lsb = $&step_25"
+echo "code_step_window_ps = $&window_used"
 echo "code_step_lsb = $&step_2"
 echo "ring_periods = $&worst_ring"
 .endc

@@ -27,14 +27,16 @@ save v(vdd) i(vdd) v(xdut.trk) v(xdut.clkl) v(xdut.rstl) v(xdut.convl) v(xdut.sy
 + v(xdut.ql7) v(xdut.ql8) v(xdut.ql9) v(xdut.ql10) v(xdut.ql11) v(xdut.ql12) v(xdut.ql13)
 + v(xdut.ql14) v(xdut.ql15) v(xdut.ql16) v(xdut.ql17) v(xdut.ql18) v(xdut.ql19) v(xdut.ql20)
 + v(xdut.ql21) v(xdut.ql22) v(xdut.ql23) v(xdut.ql24)
-tran 10p 132n 0 100p
+tran 10p 130n 0 100p
 rusage time
 
 * ------------------------------------------------------------------------------
-* One whole cycle, edge 0 of conversion 1 to edge 0 of conversion 2
+* One whole cycle
 * ------------------------------------------------------------------------------
-* The first cycle after reset stands for every later one: each is eight
-* periods of tracking and a conversion that ends at kf = 3.
+* A cycle of kf + 9 periods holds the conversion from edge 0 to the load at
+* kf + 3 and five periods of tracking. The window takes the five tracking
+* periods before edge 0 of conversion 1, after reset, and that conversion
+* through its load, so the controller's deck need not run into conversion 2.
 let half = v(vdd)[0] / 2
 let period = 5.7693e-9
 let tfirst = 2e-9
@@ -46,9 +48,10 @@ if ttrk1 lt 0 or ttrk2 lt 0
   echo "error: fewer than two conversions in the run"
   quit 1
 end
-let t_from = tfirst + floor((ttrk1 - tfirst) / period) * period
-let t_to = tfirst + floor((ttrk2 - tfirst) / period) * period
-let cycle = (t_to - t_from) / period
+let tedge0 = tfirst + floor((ttrk1 - tfirst) / period) * period
+let cycle = floor((ttrk2 - ttrk1) / period + 0.5)
+let t_from = tedge0 - 5 * period
+let t_to = tedge0 + (cycle - 5) * period
 let analog = -1
 meas tran analog avg i(vdd) from=$&t_from to=$&t_to
 if analog gt 0

@@ -216,10 +216,12 @@ following table.
        controller (front end, TDC and boundary cells) records the
        controller's inputs, and the controller's kit-cell transistors run
        alone on them, with the charge into their input pins added.
-     - power bench (make power, typical). The controller alone in
-       transistors takes more CPU time for one conversion cycle than a run
-       in CI may take, so the row is listed in signoff/pending with that
-       reason (lacramp design notes, section 3.7).
+     - power bench (make power, typical): 0.825 mW, unmet, 0.514 mW of it
+       in the controller, whose code path still evaluates two or three
+       times a conversion (lacramp design notes, section 3.6). The
+       controller alone in transistors takes more CPU time for one
+       conversion cycle than a run in CI may take, so the row is listed in
+       signoff/pending with both reasons (section 3.7).
    * - D2
      - A whole-converter run cost about 0.75 CPU-s per simulated ns, the
        edge bench spent 23 to 29 CPU-min a corner finding the decision
@@ -269,3 +271,78 @@ following table.
        bench runs at 5e-4 and 50 ps. The codes move in steps of a ring
        phase, 0.29 LSB at typical.
      - convert bench, every corner.
+
+5. Review of the changed verification plan
+==========================================
+
+The changed plan (conversion sequence at edge kf, simulation cost and the
+verification section) was read again by reviewers who had only the
+specification and the changed plan. Their findings are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The power bench became a make target, so a landing at 0.806 mW
+       or more passes CI. The controller's share of one cycle is about
+       12 periods at some 10 CPU-s per ns.
+     - power row unjudged in CI
+     - The window is the last five tracking periods before the first
+       edge 0 after reset and that conversion through its load, one cycle
+       of events, so the controller's deck runs 94 ns instead of 123 ns.
+       The bench still takes close to 20 CPU-min, so it stays a make
+       target, and the row stays open in signoff/pending with that reason.
+     - power bench (make power); signoff/pending.
+   * - V2
+     - fullscale about 19, convert 15 to 20 at the halved tolerance and
+       edge about 14.5 CPU-min a corner: over 180 CPU-min in all.
+     - CI over its CPU budget
+     - Full-scale steps at up to 200 ps; the edge bench converts six aimed
+       trips and at most four more. The remaining excess is stated in the
+       README with its cause.
+     - README CPU table from the CI run.
+   * - V3
+     - Only two of the four planted faults: none moves a figure of the
+       model and none is in the logic.
+     - fault set incomplete
+     - None now: the model and the hardened controller are not built, and
+       the two faults that test them come with them (signoff/pending).
+     - signoff/pending fault_circuit_model and fault_logic.
+   * - V4
+     - A hold node of 2.0 pF spread by 10 % reaches 2.2 pF, above the
+       hold-capacitance row's 2.1 pF.
+     - row fails a sound design
+     - None needed: the row holds the MIM array alone (1.81 pF nominal),
+       not the whole hold node. Extracted, it gives 1.66 to 2.02 pF over
+       the four corners and the crossed ones.
+     - holdcap bench, every corner.
+   * - V5
+     - The edge 39 entry of the sequence does not say that TRK rises, and
+       no bench converts after a timeout.
+     - a logic bug could pass
+     - TRK rises at the timeout (CLR_N is its complement), and the
+       controller's Icarus bench converts after a timeout and checks TRK,
+       RAMP, CLR_N and VALID at every edge.
+     - tb_ctrl cases timeout_late_sync and after_timeout.
+   * - V6
+     - Ten seeds show a spread of about 1.5 sigma at most, so a
+       mean-plus-3-sigma edge at 37.7 periods against 38 is not shown.
+     - range under mismatch unproven
+     - The mismatch run's record gives the mean and sigma of the 0.95 V
+       conversion time over the seeds and the 3-sigma point against the
+       last converting edge.
+     - make mismatch, results in the README.
+   * - V7
+     - A controller started from 0 V charges every node, and a window over
+       the first cycle would count that charge.
+     - power reads high
+     - None needed: the start is at t = 0 with reset held, and the window
+       begins 25 ns later, after reset and four tracking periods.
+     - power bench.

@@ -147,7 +147,19 @@ its fix. Figures come from schematic simulations unless stated.
   edge count, so the subtraction that forms W and the output selection saw
   a new input every period. kf is now a register of its own, loaded through
   a clock gate only at edge kf, and every input of the code path holds still
-  from its load to the next conversion. POWER_RESULT
+  from its load to the next conversion. This was the second attempt, and it
+  did not bring the power down: the new power bench gave 0.825 mW (make
+  power, typical, extracted core), 0.514 mW of it in the controller, 0.293
+  mW in the front end, TDC and boundary cells and 0.019 mW into the
+  controller's input pins. After reset, while tracking, the controller draws
+  about 0.11 mW (a controller-alone run with its supply split off); the rest
+  is some 28 pJ a conversion. The code path is a deep divider array, and its
+  operands change two or three times a conversion: the word latch passes
+  the fine word at kf - 1/2 into the calibration side, and the fine
+  registers and the calibration word both change at kf + 1/2. Holding the
+  operands at fixed values until both words are final, so that the array
+  evaluates once a conversion, is the next attempt. The row stays open in
+  signoff/pending.
 
 3.7 Controller power bench too long for CI
   The power bench runs the converter with the co-simulated controller, then
@@ -287,6 +299,18 @@ its fix. Figures come from schematic simulations unless stated.
   a run may take. With steps of up to 200 ps in place of 100 ps it ran 12 %
   faster at the cold corner, the corner where longer steps had failed
   before (4.6), and no code moved by more than 0.75 LSB.
+
+4.15 Aimed trips scattered at the slow corner
+  The edge bench aims each whole conversion from the last one's input and
+  trip with the probe's slope. At the slow corner the trips landed up to
+  44 ps from their aims, alternating with the history of the previous
+  conversions through the sink's filtered bias, and four extra aims found no
+  pair across the decision within 10 ps (closest 21 ps). The bench stopped
+  with an error, which would have failed CI. Where no pair within 10 ps
+  exists after the extra aims, the code step now takes the pairs within
+  25 ps, net of the time between them as before, and prints the window it
+  used. The first conversion also landed 1 ns from the probe's aim at the
+  slow corner, so the probe's input serves only to start the aims.
 
 5. Layout
 =========
