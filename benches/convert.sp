@@ -23,10 +23,11 @@ VINS   vin_src  0   pwl(0 0.30 {tstart+1.5*period} 0.30 {tstart+1.5*period+1n} 0
 +                       {tstart+28*period} 0.65 {tstart+28*period+1n} 0.90)
 RIN    vin_src  vin      500
 
-* Half the tolerance and step of the other converter benches: with reltol
-* 1e-3 and 100 ps the INL figure moved by 0.25 LSB against 5e-4 and 50 ps,
-* and by nothing from there to 2.5e-4 and 25 ps (typical corner, extracted).
-.option reltol=5e-4
+* Steps of at most 50 ps, half those of the other converter benches. At the
+* typical corner on the extracted core the INL figure was 0.25 LSB with
+* reltol and step both halved and both quartered, 0.00 with 1e-3 and 100 ps,
+* and 0.44 with 1e-3 and 50 ps: within 0.2 LSB of the converged figure at
+* 13 % less CPU than halving both.
 
 .control
 set num_threads=1

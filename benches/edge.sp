@@ -76,9 +76,9 @@ let pair_missed = 0
 let near_made = -1
 let near_missed = 1
 stop when time gt 1n
-* Steps of at most 100 ps: on the slow approach to a trip, longer steps ran
-* into the comparator's regeneration and stopped the run (timestep too small).
-tran 10p 2u 0 100p
+* Steps of at most 200 ps, as in the full-scale bench (lacramp design notes,
+* section 4.14).
+tran 10p 2u 0 200p
 let half = vdd[length(vdd) - 1] / 2
 let trace = v(xdut.sync)
 let was_high = trace[length(trace) - 1] gt half

@@ -11,7 +11,8 @@ lacramp edge probe: synchroniser decision point and the input that reaches it
 * as the same cell with its ring input high, because the running ring would
 * only slow the search. Each run looks for SYNC before edge 4, which is there
 * only if edge 3 took the trip, and the input is searched until the trips on
-* either side of the decision lie within 1 ps.
+* either side of the decision lie within 2 ps, a fifth of the scatter of the
+* whole converter's trips.
 
 .include $ROOT/spice/lacramp_core.sp
 
@@ -180,7 +181,7 @@ while searching
       echo "error: trips 700 ps before and 100 ps after edge 3 fell on one side of the decision"
       quit 1
     end
-    if (x_missed - x_made) lt 1e-12
+    if (x_missed - x_made) lt 2e-12
       let searching = 0
     else
       let v_now = (v_made + v_missed) / 2

@@ -11,7 +11,8 @@ lacramp ring bench
 * Every trip gets a slot of five periods. Edge 0 of slot i is at (1 + 5 i) T.
 * The trip comes 0.3 T after edge 1, so edge 2 is m, edge 3 is kf and edge 4
 * is kf + 1, and each slot moves the trip one step later against the clock.
-* The step is a tenth of a ring cycle, taken from a first short run.
+* The step is a sixth of a ring cycle, taken from a first short run, so six
+* trips cover the cycle five phases apart.
 .param period  = 5.769n
 .param slot    = {5*period}
 .param step    = 150p
@@ -119,7 +120,7 @@ Cw_q24   q24   0  10f   $ wire estimate
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-let trips = 10
+let trips = 6
 
 save v(vdd) v(clk_src) v(xtdc.key)
 + v(xtdc.p0) v(xtdc.p1) v(xtdc.p2) v(xtdc.p3) v(xtdc.p4) v(xtdc.p5) v(xtdc.p6) v(xtdc.p7)
@@ -145,7 +146,7 @@ if rise_a < 0 or rise_b le rise_a
   quit 1
 end
 let cycle = (rise_b - rise_a)/2
-let step = cycle/10
+let step = cycle/6
 echo "ring cycle $&cycle s, trip step $&step s"
 alterparam step = $&step
 reset

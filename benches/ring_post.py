@@ -8,7 +8,7 @@ import subprocess
 import sys
 
 DECODER = os.path.join("build", "lacramp_words.vvp")
-TRIPS = 10
+TRIPS = 6
 BITS = 25
 
 

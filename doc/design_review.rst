@@ -268,8 +268,9 @@ following table.
        reltol 1e-3 and 100 ps, 0.25 with 5e-4 and 50 ps, and 0.25 with
        2.5e-4 and 25 ps (0.50 with 5e-4 and 100 ps, 0.44 with 1e-3 and
        50 ps). It moved by 0.25 LSB when both were halved, so the convert
-       bench runs at 5e-4 and 50 ps. The codes move in steps of a ring
-       phase, 0.29 LSB at typical.
+       bench steps at up to 50 ps, which lands within 0.2 LSB of the
+       converged figure at less cost than halving both. The codes move in
+       steps of a ring phase, 0.29 LSB at typical.
      - convert bench, every corner.
 
 5. Review of the changed verification plan

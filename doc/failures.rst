@@ -289,9 +289,13 @@ its fix. Figures come from schematic simulations unless stated.
   0.25 LSB when reltol and the step cap were halved from 1e-3 and 100 ps,
   and not at all when they were halved again (convert bench, four runs).
   The codes move in steps of one ring phase, 0.29 LSB at typical, so a few
-  picoseconds of trip time can move a code by that much. The convert bench
-  now runs at 5e-4 and 50 ps. The full-scale and edge benches keep 1e-3,
-  because their rows hold differences of 2 and 4 LSB.
+  picoseconds of trip time can move a code by that much. Halving the step
+  alone gave 0.44 LSB, within 0.2 LSB of the converged figure, and halving
+  reltol alone 0.50. The convert bench now steps at up to 50 ps with reltol
+  1e-3, which costs 13 % more than before, where halving both cost 40 %
+  more and took the bench past 20 CPU minutes at the fast corner in CI. The
+  full-scale and edge benches keep their tolerances, because their rows
+  hold differences of 2 and 4 LSB.
 
 4.14 Full-scale bench near the CPU limit of a run
   The full-scale bench took 18.8 CPU minutes at the fast corner on the
