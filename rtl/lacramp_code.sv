@@ -211,8 +211,8 @@ endmodule
 // ------------------------------------------------------------------------------
 // Both words at once
 // ------------------------------------------------------------------------------
-// The controller passes both words through one decoder in turn. This wrapper
-// decodes them side by side for the testbenches and the command-line tools.
+// The fine and calibration words side by side, as the controller decodes
+// them, for the testbenches and the command-line tools.
 
 module lacramp_code (
     input  logic [5:0]  KF,

@@ -40,7 +40,8 @@ module lacramp_ctrl (
     logic        stop_timeout;
     logic        load_code;
     logic        load_timeout;
-    logic        word_open;
+    logic        fine_open;
+    logic        cal_open;
     logic        track_clock;
     logic        start_clock;
     logic        fine_clock;
@@ -48,10 +49,14 @@ module lacramp_ctrl (
     logic        load_clock;
     logic [5:0]  kf;
 
-    logic [24:0] word;
-    logic [4:0]  word_cycles;
-    logic [4:0]  word_phase;
-    logic        word_bad;
+    logic [24:0] fine_word;
+    logic [24:0] cal_word;
+    logic [4:0]  fine_word_cycles;
+    logic [4:0]  fine_word_phase;
+    logic        fine_word_bad;
+    logic [4:0]  cal_word_cycles;
+    logic [4:0]  cal_word_phase;
+    logic        cal_word_bad;
     logic [4:0]  fine_cycles;
     logic [4:0]  fine_phase;
     logic        fine_bad;
@@ -181,33 +186,46 @@ module lacramp_ctrl (
             base <= coarse;
 
     // ------------------------------------------------------------------------------
-    // Capture word
+    // Capture words
     // ------------------------------------------------------------------------------
-    // The latch is open while CLK is low from kf - 1/2 to kf and from kf + 1/2
-    // to kf + 1, so it takes the fine word and then the calibration word, and
-    // holds the calibration word until the code is loaded. SYNC opens it for the
-    // fine word. SYNC comes from the clock gate of the TDC, which changes only
-    // while CLK is high, so the enable is steady while CLK is low. The latch
-    // needs no reset, because the outputs load from it only after a
+    // Each word has a latch of its own, open while CLK is low: the fine latch
+    // from kf - 1/2 to kf, when SYNC opens it, and the calibration latch from
+    // kf + 1/2 to kf + 1. SYNC comes from the clock gate of the TDC, which
+    // changes only while CLK is high, so each enable is steady while CLK is
+    // low. With one latch for both, the fine word passed through the
+    // calibration side of the divider, and the whole array switched once more
+    // each conversion. The calibration latch holds its word until the next
+    // conversion, so the divider's operands change at kf + 1/2 alone. Neither
+    // latch needs a reset, because the outputs load from them only after a
     // calibration.
 
-    assign word_open = ~CLK & ((RAMP & SYNC) | calibrate);
+    assign fine_open = ~CLK & RAMP & SYNC;
+    assign cal_open  = ~CLK & calibrate;
 
     always_latch
-        if (word_open)
-            word = Q;
+        if (fine_open)
+            fine_word = Q;
 
-    lacramp_decode decode (
-        .WORD   (word),
-        .CYCLES (word_cycles),
-        .PHASE  (word_phase),
-        .BAD    (word_bad)
+    always_latch
+        if (cal_open)
+            cal_word = Q;
+
+    lacramp_decode fine_decode (
+        .WORD   (fine_word),
+        .CYCLES (fine_word_cycles),
+        .PHASE  (fine_word_phase),
+        .BAD    (fine_word_bad)
+    );
+
+    lacramp_decode cal_decode (
+        .WORD   (cal_word),
+        .CYCLES (cal_word_cycles),
+        .PHASE  (cal_word_phase),
+        .BAD    (cal_word_bad)
     );
 
     // The fine word is decoded between kf and kf + 1/2 and kept on the falling
-    // edge kf + 1/2, a full period after its capture. The latch opens for the
-    // calibration word on that same edge, but Q only moves after the capture
-    // clock and flip-flop delay of the TDC, which is the hold margin here.
+    // edge kf + 1/2, a full period after its capture.
 
     lacramp_clock_gate fine_gate (
         .CLK       (~CLK),
@@ -221,9 +239,9 @@ module lacramp_ctrl (
             fine_phase  <= 5'd0;
             fine_bad    <= 1'b0;
         end else begin
-            fine_cycles <= word_cycles;
-            fine_phase  <= word_phase;
-            fine_bad    <= word_bad;
+            fine_cycles <= fine_word_cycles;
+            fine_phase  <= fine_word_phase;
+            fine_bad    <= fine_word_bad;
         end
 
     // ------------------------------------------------------------------------------
@@ -252,9 +270,9 @@ module lacramp_ctrl (
         .FINE_CYCLES (fine_cycles),
         .FINE_PHASE  (fine_phase),
         .FINE_BAD    (fine_bad),
-        .CAL_CYCLES  (word_cycles),
-        .CAL_PHASE   (word_phase),
-        .CAL_BAD     (word_bad),
+        .CAL_CYCLES  (cal_word_cycles),
+        .CAL_PHASE   (cal_word_phase),
+        .CAL_BAD     (cal_word_bad),
         .DOUT        (code_dout),
         .DFRAC       (code_dfrac),
         .ERR         (code_err),
