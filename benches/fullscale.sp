@@ -78,9 +78,13 @@ let slope = (hold_a - hold_b) / (tb - ta)
 let tau = ttrip - tedge0
 let vin_before = 0.95 + slope * (37.75 * period - tau)
 let vin_after = 0.95 + slope * (38.25 * period - tau)
-echo "slope_v_per_us = $&slope"
+let slope_vus = slope * 1e-6
+echo "slope_v_per_us = $&slope_vus"
 echo "vin_before = $&vin_before"
 echo "vin_after = $&vin_after"
+* trip of the 0.95 V conversion in periods after its edge 0, against 38
+let trip_periods_095 = tau / period
+echo "trip_periods_095 = $&trip_periods_095"
 
 * conversion 4 input, while the switch is still open
 let t1 = tstart + 2 * period
