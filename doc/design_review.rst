@@ -211,17 +211,21 @@ following table.
        logic saw a new input every period.
      - fails power
      - kf is held in a register loaded once a conversion, at edge kf, so
-       every input of the code path holds still between conversions. The
+       every input of the code path holds still between conversions, and
+       the fine and calibration words have a latch and a decoder each, so
+       that the divider's operands change once a conversion. The
        power bench became two decks: the converter with the co-simulated
        controller (front end, TDC and boundary cells) records the
        controller's inputs, and the controller's kit-cell transistors run
        alone on them, with the charge into their input pins added.
-     - power bench (make power, typical): 0.825 mW, unmet, 0.514 mW of it
-       in the controller, whose code path still evaluates two or three
-       times a conversion (lacramp design notes, section 3.6). The
-       controller alone in transistors takes more CPU time for one
-       conversion cycle than a run in CI may take, so the row is listed in
-       signoff/pending with both reasons (section 3.7).
+     - power bench (make power, typical): 0.825 mW with kf in a register,
+       0.514 mW of it in the controller, whose code path still evaluated
+       two or three times a conversion; then 0.720 mW, met, 0.403 mW in
+       the controller, with a latch for each word so that the divider
+       evaluates once a conversion (lacramp design notes, section 3.6).
+       The bench takes about 21 CPU minutes, more than a run in CI may
+       take, so the row is listed in signoff/pending with that reason
+       (section 3.7).
    * - D2
      - A whole-converter run cost about 0.75 CPU-s per simulated ns, the
        edge bench spent 23 to 29 CPU-min a corner finding the decision
@@ -339,7 +343,11 @@ following table.
      - The mismatch run's record gives the mean and sigma of the 0.95 V
        conversion time over the seeds and the 3-sigma point against the
        last converting edge.
-     - make mismatch, results in the README.
+     - make mismatch, results in the README: the 0.95 V trip lies at 36.72
+       periods with a sigma of 0.38 (slow) and 0.55 (cold), so three sigma
+       reaches 37.84 and 38.36 periods; the cold corner misses, and the
+       item is open in signoff/pending (lacramp design notes, section
+       1.8).
    * - V7
      - A controller started from 0 V charges every node, and a window over
        the first cycle would count that charge.

@@ -66,6 +66,21 @@ its fix. Figures come from schematic simulations unless stated.
   error to -1.0 LSB but bent the curve the other way, to +2.6 LSB at typical
   and +3.2 LSB at fast.
 
+1.8 Full scale under sink mismatch at the cold corner
+  make mismatch ran the full-scale bench with ten fixed seeds at slow and at
+  cold (the kit's mismatch models, extracted core). Every sample met its rows, but
+  the 0.95 V trip came 36.72 periods after edge 0 on the mean with a sigma
+  of 0.55 periods at cold (0.38 at slow), so its three-sigma point, 38.36
+  periods, lies past the last converting edge at 38: about one part in a
+  hundred would give 2047 just below 0.95 V at cold. The spread is the ramp
+  slope's (sigma 1.5 % at cold, correlation 0.99 with the trip), that is
+  the ratio of the sink's XM1 to the reference XMR of the bias block, 80
+  um2 each, at the low overdrive that 6.5 uA through W/L = 3.2 gives. Not
+  mended yet: halving the ratio's sigma takes four times the area of both
+  devices, or a lower W/L at the same area (more overdrive and a lower
+  gm/Id, whose headroom down to 0.30 V is not yet checked), and either
+  redraws the sink. The item is listed in signoff/pending.
+
 2. TDC
 ======
 
@@ -158,22 +173,40 @@ its fix. Figures come from schematic simulations unless stated.
   the fine word at kf - 1/2 into the calibration side, and the fine
   registers and the calibration word both change at kf + 1/2. Holding the
   operands at fixed values until both words are final, so that the array
-  evaluates once a conversion, is the next attempt. The row stays open in
-  signoff/pending.
+  evaluates once a conversion, was the third attempt. The fine and
+  calibration words now have a latch and a decoder each, and the
+  calibration latch keeps its word until the next conversion, so the
+  divider's operands change once a conversion, at kf + 1/2. The power bench
+  then gave 0.720 mW (make power, typical, extracted core): 0.403 mW in the
+  controller, 0.296 mW in the front end, TDC and boundary cells and 0.020
+  mW into the controller's inputs. The row is met, with 0.08 mW left for the
+  clock tree of the hardened controller. The second latch and decoder add
+  222 cells (1451 in all, 11,106 transistors).
 
 3.7 Controller power bench too long for CI
   The power bench runs the converter with the co-simulated controller, then
   the controller's kit-cell transistors alone on the inputs recorded there.
-  Three attempts to fit the second deck into the 20 CPU minutes of a CI run
-  failed. (1) The recorded waveforms copied point by point into the
-  sources: the run had not finished after 30 minutes, when signoff stopped
-  it. (2) Each edge of the inputs as one straight ramp, two corners an edge:
-  still 27 CPU minutes without finishing. (3) KLU, a start from every node at
-  0 V with the supply present and reset held in place of a ramped supply,
-  and looser vntol and abstol: 30 ns in 5.5 CPU minutes, about 20 for the
-  123 ns that one cycle needs after reset, with 4 to 6 Newton iterations a
-  point over some 9,500 transistors. The bench runs from make power
-  instead, and the row stays in signoff/pending with that reason.
+  Four attempts to fit the bench into the 20 CPU minutes of a CI run failed.
+  (1) The recorded waveforms copied point by point into the sources: the run
+  had not finished after 30 minutes, when signoff stopped it. (2) Each edge
+  of the inputs as one straight ramp, two corners an edge: still 27 CPU
+  minutes without finishing. (3) KLU, a start from every node at 0 V with
+  the supply present and reset held in place of a ramped supply, and looser
+  vntol and abstol: 30 ns in 5.5 CPU minutes, about 20 for the 123 ns that
+  one cycle needs after reset, with 4 to 6 Newton iterations a point over
+  some 9,500 transistors. (4) With the third power attempt's controller
+  (11,106 transistors) the deck ran the 94 ns from its start to the end of
+  the window in 17.5 CPU minutes, about 1,000 time points at about one CPU
+  second each, and the converter's deck in 3.1, so 20.6 for the bench with
+  seven other runs sharing the machine. The first 11 ns, from 0 V through
+  reset, took 2.9 CPU minutes in a run stopped there. reltol 3e-3 saved 8 %
+  and moved the controller's power by 6 %; the trapezoidal method saved 22 %
+  but rang on the input edges and nearly doubled the charge counted into the
+  input pins (0.037 against 0.020 mW). Neither was kept. The end of the
+  window is set by the controller itself (reset, eight periods of tracking,
+  the conversion to its load), so a shorter deck would need a shorter reset
+  in every converter bench. The bench runs from make power instead, and the
+  row stays in signoff/pending with that reason.
 
 4. Simulation
 =============

@@ -14,7 +14,10 @@ fine code is normalised to the clock at every corner:
 
 The circuits are hand-written SPICE for ngspice, the controller, the
 code-forming function and the INL measurement are SystemVerilog, and the
-controller runs in ngspice through d_cosim (Icarus).
+controller runs in ngspice through d_cosim (Icarus). The hold capacitor, the
+ramp sink and the comparator are drawn in Magic from the kit's device
+generators (layout/), and every converter bench simulates their extracted
+layouts.
 
 ## 1 Block diagram
 
@@ -30,93 +33,174 @@ controller runs in ngspice through d_cosim (Icarus).
 
 ## 2 Results
 
-All figures below are from the schematic: no block is drawn yet, so no
-value comes from an extracted layout, and the real-number model is not built
-yet. Except for power, every value was printed by the CI run of 21 December
-2026, `signoff run signoff/lacramp.toml` on a clean clone of commit 4c910f7
-(`make test`), which ended SIGNOFF OPEN. Power comes from `make power` on
-the same design (the controller as its synthesised kit-cell netlist), run
-once at the typical corner outside CI.
+The figures in this section were printed by the CI run of 21 December 2026 on a
+clean clone of commit 7a13b53, `make test` with an empty HOME, unless a
+paragraph names another run. `make test` runs signoff on each configuration
+in signoff/. The three drawn blocks ended SIGNOFF PASS, and the converter
+(signoff/lacramp.toml) ended SIGNOFF OPEN, every open item being listed in
+signoff/pending with its reason.
+
+In every converter bench the hold capacitor, sink and comparator are
+simulated from their extracted layouts (Magic, capacitance only), and the
+other blocks (bias, switch, TDC, the cells at the logic boundary) from their
+schematics, with junction areas and estimated wire loads. signoff marks such
+a row "met on the schematic", because not every block of the bench is drawn.
+No figure comes from the real-number model, which is not built yet.
+
+### 2.1 Converter
+
+The rows of signoff/lacramp.toml are given in the following table.
 
 | Row | Figure | Limit | typ | slow | cold | fast |
 |---|---|---|---|---|---|---|
-| inl | convert.inl_lsb | -3 to 3 LSB | 0.56 | -0.13 | -0.38 | -0.13 |
-| function_typ | convert.code_065 | 448 to 576 (typ only) | 549 | (599) | (597) | (500) |
-| function | convert.gain | 0.8 to 1.2 | 0.998 | 1.078 | 1.087 | 0.917 |
-| ring_reset | convert.ring_periods | at most 4 periods | 3.25 | 3.41 | 3.12 | 2.93 |
+| inl | convert.inl_lsb | -3 to 3 LSB | 0.44 | 0.56 | 0.25 | 0.44 |
+| function_typ | convert.code_065 | 448 to 576 (typ only) | 564 | 615 | 612 | 514 |
+| function | convert.gain | 0.8 to 1.2 | 1.019 | 1.101 | 1.109 | 0.940 |
+| ring_reset | convert.ring_periods | at most 4 periods | 3.28 | 3.31 | 3.40 | 3.26 |
+| under_range (project) | convert.under_range_faults | 0 | 0 | 0 | 0 | 0 |
 | conversion_time | fullscale.t_conv_ns | at most 250 ns | 243.5 | 243.6 | 243.6 | 243.5 |
-| ring_reset_fullscale | fullscale.ring_periods | at most 4 periods | 3.28 | 3.50 | 3.44 | 2.97 |
+| ring_reset_fullscale | fullscale.ring_periods | at most 4 periods | 3.28 | 2.99 | 3.12 | 3.24 |
 | fs_missed (project) | fullscale.fs_missed | 0 | 0 | 0 | 0 | 0 |
-| fs_line_err (project) | fullscale.fs_line_err_lsb | at most 4 LSB | 1.43 | 0.69 | 1.17 | 1.09 |
+| fs_line_err (project) | fullscale.fs_line_err_lsb | at most 4 LSB | 0.31 | 1.63 | 1.29 | 0.64 |
 | timeout_faults (project) | fullscale.timeout_faults | 0 | 0 | 0 | 0 | 0 |
-| ring_reset_edge | edge.ring_periods | at most 4 periods | 3.28 | 3.52 | 3.56 | 3.30 |
-| code_step (project) | edge.code_step_lsb | at most 2 LSB | 0.47 | 1.45 | 0.74 | 0.39 |
-| cal_count | ring.cal_phases | at least 64 phases | 111 | 69 | 68 | 165 |
-| noise | noise.vn_uv | at most 400 uV rms | 239 | 235 | 232 | 243 |
-| offset_sigma | offset.offset_mv, 30 samples | sigma at most 5 mV | 2.29 | | | |
-| power | power.power_mw | at most 0.8 mW | **0.806, unmet** | | | |
+| ring_reset_edge | edge.ring_periods | at most 4 periods | 3.29 | 3.51 | 3.56 | 3.31 |
+| code_step (project) | edge.code_step_lsb | at most 2 LSB | 0.53 | 1.39 | 0.42 | 0.38 |
+| cal_count | ring.cal_phases | at least 64 phases | 111 | 68 | 68 | 165 |
+| noise | noise.vn_uv | at most 400 uV rms | 236 | 231 | 230 | 240 |
+| track_err (project) | track.track_err_uv | at most 58.6 uV | 0.4 | 1.4 | 32.2 | 0.1 |
 
-function_typ holds at the typical corner alone; the bracketed codes at the
-other corners are printed for information. The noise figure is the root sum
-of squares of kT/C (49 uV), sink thermal noise (200 uV), sink flicker noise
-(75 uV) and comparator noise (95 uV) at typical, each printed by the noise
-bench. The offset samples have a mean of 15.1 mV (9.4 to 18.4 mV), the
-offset before trim, comparator delay included, that function_typ's window
-holds. The tracking error HOLD
-- VIN at edge 0 is at most 0.7 uV at every corner, and the conversion times
-of 0.40, 0.65 and 0.90 V are 47 to 53, 117 to 134 and 186 to 221 ns. The
-edge bench finds the synchroniser's decision point at -241, -432, -419 and
--143 ps from the clock edge at typ, slow, cold and fast (a trip must come
-that much before the edge to be taken on it); code_step compares trips that
-lie within 10 ps of each other on either side of it.
+function_typ holds at the typical corner alone; the codes at the other
+corners are printed for information. The noise figure is an estimate from
+.noise (at typical: kT/C 48 uV, sink 213 uV of which 76 uV flicker and 199 uV thermal, comparator 90 uV). The offset sigma over 30 fixed-seed samples at the
+typical corner is 2.11 mV (limit 5). The code_step row takes the
+trips within 10 ps of each other either side of the synchroniser's decision
+point, and within 25 ps where the scatter of the whole converter's trips
+leaves no closer pair (10 ps at typ and fast, 25 ps at slow and cold, from 6, 10, 10 and 8 conversions). The decision point lies -245, -415, -431 and -148 ps
+from the clock edge at typ, slow, cold and fast.
 
-Power is unmet: 0.806 mW at the typical corner with conversions of 0.36 V
-back to back (a 12-period cycle), of which the synthesised controller draws
-0.500 mW and the front end and TDC 0.306 mW. The row stays in
-signoff/pending. The power bench itself took 94 CPU minutes, which is why
-it runs outside CI.
+Power is met but not judged in CI. `make power` (typical corner, extracted
+core, the controller as its synthesised kit-cell netlist in transistors, run
+on 21 December 2026 on the design of this commit) gave 0.720 mW against 0.8
+mW with conversions of 0.36 V back to back: 0.403 mW in the controller,
+0.296 mW in the front end, TDC and boundary cells, and 0.020 mW of charge
+into the controller's input pins. The controller's divider now evaluates
+once a conversion, because the fine and calibration words have a latch each
+(lacramp design notes, section 3.6). The bench takes about 21 CPU minutes,
+17.5 of them for the controller alone in transistors, more than the 20 that
+a run in CI may take (section 3.7), so it is a make target and the row
+stays in signoff/pending with that reason.
 
-Every row not yet built (the model, linearity, logic and flow benches, the
-drawn blocks and the planted faults) is listed in signoff/pending with its
-reason, and CI prints that list.
+### 2.2 Drawn blocks
 
-### CPU time
+Each drawn block has a configuration of kind analog with one row on the block
+alone, judged on its extracted layout at the four corners. The results are
+given in the following table.
 
-Each run is one ngspice thread. The times are the elapsed time of each run
-in that CI run, from its deck's and log's time stamps, with eight runs
-sharing eight cores; the offset figure is the sum of its 30 samples.
+| Block | Area | DRC, LVS | Row | Limit | typ | slow | cold | fast |
+|---|---|---|---|---|---|---|---|---|
+| lacramp_holdcap | 51.6 x 50.3 um | clean, match | hold capacitance at 0.65 V | 1.6 to 2.1 pF | 1.84 | 2.02 | 2.02 | 1.66 |
+| lacramp_sink | 52.1 x 20.4 um | clean, match | ramp INL from the sink current against HOLD | -0.5 to 0.5 LSB | 0.18 | 0.23 | 0.18 | 0.15 |
+| lacramp_comp | 27.3 x 25.4 um | clean, match | delay on the nominal ramp | at most 5.77 ns | 4.34 | 5.11 | 4.27 | 3.65 |
+
+The sink bench also prints its current from 0.30 to 0.95 V (flat to 0.2 %
+over 0.40 to 0.90 V at every corner), the step on HOLD as RAMP rises (4 to 7
+mV) and the slope over the first five periods and the last two before the
+threshold against the settled slope (-2.5 to -3.9 % and -2.2 to -4.4 %). The
+slowing at the end comes from the comparator's input capacitance as it turns
+on, since the sink's current at 0.35 V is within 0.2 % of its value at
+0.65 V. Pictures of the three layouts are in doc/ (lacramp_holdcap.png,
+lacramp_sink.png, lacramp_comp.png), made by `make layout-png`.
+
+### 2.3 Runs outside CI
+
+`make crossings` ran the track, ring, hold capacitor, sink and comparator
+benches once at six crossed corners, on the design of this commit. Every row
+was met, and nothing failed. The figures are given in the following table.
+
+| Corner | track_err | cal_count | hold capacitance | ramp INL | comp delay |
+|---|---|---|---|---|---|
+| ff, 1.08 V, 85 C, bcs | 0.4 uV | 107 | 1.66 pF | 0.19 LSB | 4.52 ns |
+| ff, 1.32 V, 85 C, bcs | 0.2 uV | 153 | 1.66 pF | 0.20 LSB | 4.36 ns |
+| tt, 1.2 V, 27 C, wcs | 0.4 uV | 111 | 2.02 pF | 0.18 LSB | 4.34 ns |
+| tt, 1.2 V, 27 C, bcs | 0.4 uV | 111 | 1.66 pF | 0.18 LSB | 4.34 ns |
+| ss, 1.08 V, 85 C, bcs | 1.5 uV | 69 | 1.66 pF | 0.23 LSB | 5.11 ns |
+| ff, 1.32 V, -40 C, wcs | 0.2 uV | 165 | 2.02 pF | 0.15 LSB | 3.65 ns |
+
+`make mismatch` ran the full-scale bench at the slow and cold corners with
+ten fixed mismatch seeds each (the kit's mismatch models on every device,
+the drawn blocks from their extracted layouts, 21 December 2026, on the
+design of this commit). Every row was met
+in every sample: no full-scale or last-edge conversion gave 2047 or ERR,
+the 0.95 V and last-edge codes lay at most 1.77 LSB (slow) and 2.73 LSB
+(cold) from the line through the 0.40 V and 0.90 V codes, and the worst
+conversion took 243.6 ns. The range is not shown to hold at three sigma,
+however. The 0.95 V conversion trips 36.72 periods after its edge 0 on the
+mean at both corners (36.82 and 36.89 without mismatch), with a sigma of
+0.38 periods at slow and 0.55 at cold, so the mean plus three sigma is 37.84
+periods at slow and 38.36 at cold, against the last converting edge at 38.
+The input that trips at edge 38 is 0.972 V on the mean with a sigma of
+9.7 mV at cold, so about one part in a hundred (2.3 sigma) would give 2047
+just below 0.95 V there. The spread follows the ramp slope, whose sigma is
+1.0 % at slow and 1.5 % at cold (correlation 0.99 with the trip), that is
+the sink's current against its reference in the bias block. Ten samples
+give the sigma to within about a quarter. The item stays open in
+signoff/pending (lacramp design notes, section 1.8).
+
+The numerical accuracy of the INL figure was checked at the typical corner
+on the extracted core with the convert bench (lacramp design notes, section
+4.13). inl_lsb was 0.00 with reltol 1e-3 and steps of 100 ps, 0.25 with both
+halved and 0.25 with both quartered, 0.50 with reltol alone halved and 0.44
+with the step alone halved. The codes move in steps of one ring phase, 0.29
+LSB at typical. The convert bench steps at up to 50 ps.
+
+### 2.4 CPU time
+
+Each run is one ngspice thread. The times below are the elapsed time of each
+run in the CI run of section 2, from its deck's and log's time stamps, with
+eight runs sharing eight cores.
 
 | Bench | typ | slow | cold | fast |
 |---|---|---|---|---|
-| convert | 9.4 min | 8.7 min | 7.6 min | 9.8 min |
-| fullscale | 16.2 min | 15.2 min | 15.8 min | 17.4 min |
-| edge | 25.3 min | 24.0 min | 23.5 min | 29.3 min |
-| ring | 8.5 min | 5.8 min | 6.3 min | 11.4 min |
-| noise | 0.8 min | 0.6 min | 0.6 min | 0.6 min |
-| offset | 3.5 min (30 samples, typical only) | | | |
+| convert | 13.6 min | 11.4 min | 11.7 min | 15.8 min |
+| fullscale | 16.0 min | 15.3 min | 15.7 min | 17.5 min |
+| edge | 12.2 min | 14.1 min | 15.0 min | 16.2 min |
+| ring | 6.7 min | 4.1 min | 4.7 min | 8.1 min |
+| noise | 1.2 min | 1.0 min | 1.3 min | 1.2 min |
+| track | 1.1 min | 1.2 min | 1.2 min | 1.2 min |
+| offset | 6.2 min (30 samples) | | | |
+| drawn blocks | DRC, LVS, extraction and the three rows at four corners, about 3 min in all | | | |
+| faults | the switch fault's track runs at four corners, about 4 min; the layout fault's LVS, seconds | | | |
 
-Outside CI, the power bench took 94 minutes at typical, one conversion of
-`make convert` about 3 minutes at typical, and the pedestal bench about a
-minute a corner. The whole `make test` took 46 minutes on eight cores, over
-the 30 minutes aimed at, and a whole conversion takes about 2.5 to 3.3 CPU
-minutes (convert bench: three conversions in 7.6 to 9.8 minutes), over the
-2 minutes budgeted at the fast corner. Most of the time is model evaluation of some
-900 PSP transistors, 730 of them in the TDC.
+The runs in the table take 214 minutes together and the whole of `make test`
+220 CPU minutes (user time of the CI run, synthesis, RTL tests, layouts, DRC
+and LVS included), under the 240 that CI may take but 40 over the 180 aimed at for
+this stage, which leaves 20 for the model, linearity, logic and flow benches
+still to come. The longest run is the full-scale bench at the fast corner,
+17.5 minutes, under the 20 that a run may take. `make test` took 36 minutes on
+eight cores against the 30 aimed at. The whole converter costs about 0.75
+CPU-s per simulated ns alone and about 1 with eight runs sharing the
+machine, nearly all of it the evaluation of some 900 PSP transistors, and
+every conversion costs at least the eight periods of tracking that the switch
+needs, so the converter benches (convert 4, full scale 5 and edge 6 to 10
+conversions a corner, plus the edge probe's 13 to 15 trials) take 175 of the
+214. The power bench is not among them (section 2.1).
 
 ## 3 Set-up
 
-    make          # RTL images for Icarus and d_cosim, and the synthesised controller
-    make test     # the CI command: RTL tests, then signoff run signoff/lacramp.toml
+    make          # RTL images, the synthesised controller and the layouts
+    make test     # the CI command: RTL tests, then signoff run on every configuration
 
-`make sim BENCH=convert CORNER=slow` runs one bench at one corner, `make
-convert` converts 0.65 V once at the typical corner and prints the code,
-`make power` runs the power bench, which is too long for CI (section 2), and
-`make pedestal CORNER=cold` runs the front end alone at the three convert
-inputs and prints the switch's step on HOLD and the front end's own INL.
+`make sim BENCH=convert CORNER=slow` runs one bench at one corner. `make
+convert` converts 0.65 V once at the typical corner and prints the code, and
+`make power` runs the power bench (section 2.1). `make pedestal CORNER=cold`
+runs the front end alone at the three convert inputs and prints the switch's
+step on HOLD and the front end's own INL. `make crossings` and `make
+mismatch` run the sweeps of section 2.3, and `make layout` writes the GDS of
+the drawn blocks to build/layout.
 
 The project needs the `signoff` command (read `signoff help`), which judges
 every row of the specification on the project's own benches. Its last line
 decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in signoff/pending with its reason. It also needs
-ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang and the
-IHP SG13G2 kit under PDK_ROOT.
+ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang, Magic and
+the IHP SG13G2 kit under PDK_ROOT.
