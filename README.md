@@ -34,7 +34,7 @@ layouts.
 ## 2 Results
 
 The figures in this section were printed by the CI run of 21 December 2026 on a
-clean clone of commit 7a13b53, `make test` with an empty HOME, unless a
+clean clone of commit f22f3d9, `make test` with an empty HOME, unless a
 paragraph names another run. `make test` runs signoff on each configuration
 in signoff/. The three drawn blocks ended SIGNOFF PASS, and the converter
 (signoff/lacramp.toml) ended SIGNOFF OPEN, every open item being listed in
@@ -161,29 +161,31 @@ eight runs sharing eight cores.
 
 | Bench | typ | slow | cold | fast |
 |---|---|---|---|---|
-| convert | 13.6 min | 11.4 min | 11.7 min | 15.8 min |
-| fullscale | 16.0 min | 15.3 min | 15.7 min | 17.5 min |
-| edge | 12.2 min | 14.1 min | 15.0 min | 16.2 min |
-| ring | 6.7 min | 4.1 min | 4.7 min | 8.1 min |
-| noise | 1.2 min | 1.0 min | 1.3 min | 1.2 min |
-| track | 1.1 min | 1.2 min | 1.2 min | 1.2 min |
-| offset | 6.2 min (30 samples) | | | |
+| convert | 13.3 min | 11.1 min | 11.3 min | 14.5 min |
+| fullscale | 16.0 min | 14.6 min | 14.5 min | 16.2 min |
+| edge | 12.1 min | 14.2 min | 15.2 min | 16.3 min |
+| ring | 6.6 min | 4.1 min | 4.7 min | 8.1 min |
+| noise | 1.2 min | 1.0 min | 1.2 min | 1.0 min |
+| track | 1.0 min | 1.1 min | 1.1 min | 1.1 min |
+| offset | 5.7 min (30 samples) | | | |
 | drawn blocks | DRC, LVS, extraction and the three rows at four corners, about 3 min in all | | | |
 | faults | the switch fault's track runs at four corners, about 4 min; the layout fault's LVS, seconds | | | |
 
-The runs in the table take 214 minutes together and the whole of `make test`
-220 CPU minutes (user time of the CI run, synthesis, RTL tests, layouts, DRC
-and LVS included), under the 240 that CI may take but 40 over the 180 aimed at for
-this stage, which leaves 20 for the model, linearity, logic and flow benches
-still to come. The longest run is the full-scale bench at the fast corner,
-17.5 minutes, under the 20 that a run may take. `make test` took 36 minutes on
-eight cores against the 30 aimed at. The whole converter costs about 0.75
-CPU-s per simulated ns alone and about 1 with eight runs sharing the
-machine, nearly all of it the evaluation of some 900 PSP transistors, and
-every conversion costs at least the eight periods of tracking that the switch
-needs, so the converter benches (convert 4, full scale 5 and edge 6 to 10
-conversions a corner, plus the edge probe's 13 to 15 trials) take 175 of the
-214. The power bench is not among them (section 2.1).
+The runs in the table take 207 minutes together and the whole of `make test`
+209 CPU minutes (user time of the CI run, synthesis, RTL tests, layouts, DRC
+and LVS included), under the 240 that CI may take but 27 over the 180 aimed
+at for this stage, which leaves 31 for the model, linearity, logic and flow
+benches still to come instead of 60. The longest run is the full-scale bench
+at the fast corner, 16.3 minutes, under the 20 that a run may take. `make
+test` took 35 minutes on eight cores against the 30 aimed at. The whole
+converter costs about 0.75 CPU-s per simulated ns alone and about 1 with
+eight runs sharing the machine, nearly all of it the evaluation of some 900
+PSP transistors, and every conversion costs at least the eight periods of
+tracking that the switch needs, so the converter benches (convert 4, full
+scale 5 and edge 6 to 10 conversions a corner, plus the edge probe's 13 to
+15 trials) take 169 of the 207. The power bench is not among them (section
+2.1): its 21 CPU minutes would also take the runs together to 230 of the
+240.
 
 ## 3 Set-up
 
