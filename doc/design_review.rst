@@ -110,7 +110,9 @@ The first review's findings are listed in the following table.
      - 0.95 V trips at 36.5 T at slow, 0.5 T before a timeout at 37 T,
        while sink mismatch moves the trip by 0.7 T.
      - full scale lost on a quarter of parts
-     - Timeout at edge 39; sink and reference area at least 60 um2.
+     - Timeout at edge 39; sink and reference area at least 60 um2, and
+       320 um2 each after the mismatch run (lacramp design notes, section
+       1.8).
      - fullscale bench at slow and cold; make mismatch (fullscale over ten
        fixed seeds at slow and cold), results in the README.
    * - R10
@@ -343,11 +345,12 @@ following table.
      - The mismatch run's record gives the mean and sigma of the 0.95 V
        conversion time over the seeds and the 3-sigma point against the
        last converting edge.
-     - make mismatch, results in the README: the 0.95 V trip lies at 36.72
-       periods with a sigma of 0.38 (slow) and 0.55 (cold), so three sigma
-       reaches 37.84 and 38.36 periods; the cold corner misses, and the
-       item is open in signoff/pending (lacramp design notes, section
-       1.8).
+     - make mismatch, results in the README. With the sink's main device
+       and its reference at 80 um2 the 0.95 V trip lay at 36.72 periods
+       with a sigma of 0.55 at cold, three sigma at 38.36, past edge 38.
+       At 320 um2 it lies at 36.81 with a sigma of 0.34, three sigma at
+       37.82, and at 36.63 with 0.23 at slow (lacramp design notes,
+       section 1.8).
    * - V7
      - A controller started from 0 V charges every node, and a window over
        the first cycle would count that charge.

@@ -68,18 +68,29 @@ its fix. Figures come from schematic simulations unless stated.
 
 1.8 Full scale under sink mismatch at the cold corner
   make mismatch ran the full-scale bench with ten fixed seeds at slow and at
-  cold (the kit's mismatch models, extracted core). Every sample met its rows, but
-  the 0.95 V trip came 36.72 periods after edge 0 on the mean with a sigma
-  of 0.55 periods at cold (0.38 at slow), so its three-sigma point, 38.36
-  periods, lies past the last converting edge at 38: about one part in a
-  hundred would give 2047 just below 0.95 V at cold. The spread is the ramp
-  slope's (sigma 1.5 % at cold, correlation 0.99 with the trip), that is
-  the ratio of the sink's XM1 to the reference XMR of the bias block, 80
-  um2 each, at the low overdrive that 6.5 uA through W/L = 3.2 gives. Not
-  mended yet: halving the ratio's sigma takes four times the area of both
-  devices, or a lower W/L at the same area (more overdrive and a lower
-  gm/Id, whose headroom down to 0.30 V is not yet checked), and either
-  redraws the sink. The item is listed in signoff/pending.
+  cold (the kit's mismatch models, extracted core). Every sample met its
+  rows, but the 0.95 V trip came 36.72 periods after edge 0 on the mean with
+  a sigma of 0.55 periods at cold (0.38 at slow), so its three-sigma point,
+  38.36 periods, lay past the last converting edge at 38, and about one part
+  in a hundred would have given 2047 just below 0.95 V at cold. The spread
+  followed the ramp slope (sigma 1.5 % at cold, correlation 0.99 with the
+  trip). The sink bench over twelve seeds at cold gave a slope sigma of 0.80
+  %, the ratio of the sink's XM1 to the reference XMR of the bias block, 80
+  um2 each at W/L = 3.2. The pedestal bench over twelve seeds at cold gave a
+  sigma of 2.19 ns for the 0.90 V ramp time, 0.88 % in its slope part and
+  0.89 ns at 0.40 V, where the slope's share is small. XM1, XMR and XMN2
+  (the copy of XMR for VBP) now have four times the area at the same W/L (32
+  um by 10 um, 320 um2), so their current density and VGS are unchanged, and
+  the sink was redrawn around the larger device (82.1 by 23.3 um). The sink
+  bench's slope sigma fell to 0.40 %, the pedestal's 0.90 V sigma to 1.41
+  ns, and make mismatch then gave the 0.95 V trip at 36.81 periods with a
+  sigma of 0.34 at cold (three sigma 37.82) and 36.63 with 0.23 at slow
+  (37.33), every row met in every sample. Ten samples give the sigma to
+  within about a quarter, so the margin at cold, 0.18 periods at three
+  sigma, is shown only to that accuracy. The sink and pedestal figures come
+  from their decks run with the kit's mismatch models and seeds 1 to 12
+  outside the make targets, the new sizes on the schematic sink, and the
+  runs were not kept.
 
 2. TDC
 ======

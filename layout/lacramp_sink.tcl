@@ -76,34 +76,36 @@ proc pin {name layer x1 y1 x2 y2} {
 # Geometry
 # ------------------------------------------------------------------------------
 # Row 1 (y = 0) holds XM1 between its dummies, the cascode XMC and the steering
-# pair. Row 2 holds the filter capacitor XCC and the gate switches, row 3 the
-# filter resistor. A generator finger of length l repeats at l + 0.38, and a
-# resistor contact sits 0.28 beyond the end of its segment.
+# pair. Row 2 holds the filter capacitor XCC under the west half of XM1 and the
+# gate switches under the steering pair. Row 3 holds the filter resistor under
+# XCC. A generator finger of length l repeats at l + 0.38, and a resistor
+# contact sits 0.28 beyond the end of its segment.
 
-set main_pitch  5.38
+set main_pitch  10.38
 set cap_pitch   8.38
-set casc_x      18.63
-set steer_x     21.03
+set casc_x      33.63
+set steer_x     36.03
 set steer_pitch 2.5
-set cap_y       -6.35
+set cap_x       -15.0
+set cap_y       -8.35
 set switch_y    -7.4
 set gate_via_y  -4.8
-set res_x       8.0
-set res_y       -13.0
+set res_x       -7.0
+set res_y       -13.9
 set res_end     23.28
 
 # Metal4 columns
 set vbncf_x     $casc_x
-set tap_x       25.5
-set gh_x        30.3
-set gd_x        31.1
-set vbnc_x      32.2
+set tap_x       40.5
+set gh_x        45.3
+set gd_x        46.1
+set vbnc_x      47.2
 
 # substrate ring, inner edges
-set ring_w      -17.8
-set ring_e      33.0
-set ring_s      -15.7
-set ring_n      3.4
+set ring_w      -32.8
+set ring_e      48.0
+set ring_s      -16.6
+set ring_n      5.4
 set ring_width  0.62
 set west        [um {$ring_w - $ring_width}]
 set east        [um {$ring_e + $ring_width}]
@@ -116,7 +118,7 @@ set east        [um {$ring_e + $ring_width}]
 
 set mos {doports 0 guard 0}
 
-device lacramp_sink_main sg13_lv_nmos [dict merge $mos {w 4 l 5 nf 6}]
+device lacramp_sink_main sg13_lv_nmos [dict merge $mos {w 8 l 10 nf 6}]
 device lacramp_sink_casc sg13_lv_nmos [dict merge $mos {w 2 l 1 nf 1}]
 device lacramp_sink_cap  sg13_lv_nmos [dict merge $mos {w 5 l 8 nf 4}]
 
@@ -160,18 +162,18 @@ place lacramp_sink_casc $casc_x 0
 for {set i 0} {$i < 4} {incr i} {
     place lacramp_sink_steer [um {$steer_x + $i * $steer_pitch}] 0
 }
-place lacramp_sink_cap 0 $cap_y
+place lacramp_sink_cap $cap_x $cap_y
 place lacramp_sink_filter $res_x $res_y 90
 place lacramp_sink_implant $res_x $res_y
 
 # name  x     cell  width  gate   west   east
 set switches {
-    XPH  20.5 n050  0.5  RAMP_N VSS  gh
-    XTHN 22.5 n100  1    RAMP   gh   VBNC
-    XTHP 24.5 p200  2    RAMP_N gh   VBNC
-    XTDP 26.5 p200  2    RAMP   VBNC gd
-    XTDN 28.5 n100  1    RAMP_N VBNC gd
-    XPD  30.5 n050  0.5  RAMP   gd   VSS
+    XPH  35.5 n050  0.5  RAMP_N VSS  gh
+    XTHN 37.5 n100  1    RAMP   gh   VBNC
+    XTHP 39.5 p200  2    RAMP_N gh   VBNC
+    XTDP 41.5 p200  2    RAMP   VBNC gd
+    XTDN 43.5 n100  1    RAMP_N VBNC gd
+    XPD  45.5 n050  0.5  RAMP   gd   VSS
 }
 foreach {name x cell width gate west_net east_net} $switches {
     place lacramp_sink_$cell $x [um {$switch_y + $width / 2.0 + 0.095}]
@@ -188,15 +190,15 @@ for {set k 0} {$k <= 6} {incr k} {
     if {$k == 2 || $k == 4} {
         rect via2 [um $x - 0.1] 0.3 [um $x + 0.1] 1.6
     } else {
-        rect via2 [um $x - 0.1] -1.85 [um $x + 0.1] -0.3
+        rect via2 [um $x - 0.1] -3.85 [um $x + 0.1] -0.3
     }
 }
 for {set k 0} {$k < 6} {incr k} {
     set x [um {($k - 2.5) * $main_pitch}]
     if {$k == 0 || $k == 5} {
-        rect via2 [um $x - 2.2] -2.32 [um $x + 2.2] -2.12
+        rect via2 [um $x - 4.7] -4.32 [um $x + 4.7] -4.12
     } else {
-        rect via2 [um $x - 2.2] 2.12 [um $x + 2.2] 2.32
+        rect via2 [um $x - 4.7] 4.12 [um $x + 4.7] 4.32
     }
 }
 
@@ -218,9 +220,9 @@ for {set i 0} {$i < 4} {incr i} {
 set steer_end [um {$steer_x + 3 * $steer_pitch}]
 
 # Metal3: VBN, x1 and VSS over XM1, then x2, HOLD, VDD, gh and gd
-rect metal3 $west 2.05 10.8 2.7
-rect metal3 -5.68 0.15 [um $casc_x - 0.39] 1.75
-rect metal3 $west -2.7 16.44 -0.15
+rect metal3 $west 4.05 20.8 4.7
+rect metal3 -10.68 0.15 [um $casc_x - 0.39] 1.75
+rect metal3 $west -4.7 31.44 -0.15
 rect metal3 [um $casc_x + 0.39] -0.45 [um $steer_end + 0.3] 0.45
 rect metal3 [um $steer_x - 1.18] 0.8 $east 1.75
 rect metal3 [um $steer_x + 0.58] -1.75 $east -0.8
@@ -233,15 +235,15 @@ rect metal3 [um $steer_x + 0.14] -2.7 [um $gd_x + 0.3] -2.05
 # XCC is a MOS capacitor with every strip on VSS and its gates on vbncf.
 
 for {set k 0} {$k <= 4} {incr k} {
-    set x [um {($k - 2) * $cap_pitch}]
+    set x [um {$cap_x + ($k - 2) * $cap_pitch}]
     rect via2 [um $x - 0.1] [um $cap_y - 1.85] [um $x + 0.1] [um $cap_y + 1.85]
 }
 for {set k 0} {$k < 4} {incr k} {
-    set x [um {($k - 1.5) * $cap_pitch}]
+    set x [um {$cap_x + ($k - 1.5) * $cap_pitch}]
     rect via2 [um $x - 3.7] [um $cap_y + 2.62] [um $x + 3.7] [um $cap_y + 2.82]
 }
-rect metal3 $west [um $cap_y - 2.0] 17.06 [um $cap_y + 2.0]
-rect metal3 -16.6 [um $cap_y + 2.5] [um $vbncf_x + 0.3] [um $cap_y + 3.0]
+rect metal3 $west [um $cap_y - 2.0] [um $cap_x + 17.06] [um $cap_y + 2.0]
+rect metal3 [um $cap_x - 16.6] [um $cap_y + 2.5] [um $vbncf_x + 0.3] [um $cap_y + 3.0]
 rect via3 [um $vbncf_x - 0.1] [um $cap_y + 2.65] [um $vbncf_x + 0.1] [um $cap_y + 2.85]
 
 # Switches. Gates rise in Metal1 to a via row, sources and drains drop in
@@ -272,15 +274,15 @@ foreach {name x cell width gate west_net east_net} $switches {
 }
 
 # Metal3 buses of the switches
-rect metal3 20.2 $bus_y(RAMP)   $east [um $bus_y(RAMP) + 0.4]
-rect metal3 20.2 $bus_y(RAMP_N) $east [um $bus_y(RAMP_N) + 0.4]
-rect metal3 20.45 $bus_y(gh)    [um $gh_x + 0.3] [um $bus_y(gh) + 0.4]
-rect metal3 26.45 $bus_y(gd)    [um $gd_x + 0.3] [um $bus_y(gd) + 0.4]
-rect metal3 22.45 $bus_y(VBNC)  $east [um $bus_y(VBNC) + 0.4]
-rect metal3 19.95 $bus_y(VSS)   $east [um $bus_y(VSS) + 0.4]
+rect metal3 35.2  $bus_y(RAMP)   $east [um $bus_y(RAMP) + 0.4]
+rect metal3 35.2  $bus_y(RAMP_N) $east [um $bus_y(RAMP_N) + 0.4]
+rect metal3 35.45 $bus_y(gh)     [um $gh_x + 0.3] [um $bus_y(gh) + 0.4]
+rect metal3 41.45 $bus_y(gd)     [um $gd_x + 0.3] [um $bus_y(gd) + 0.4]
+rect metal3 37.45 $bus_y(VBNC)   $east [um $bus_y(VBNC) + 0.4]
+rect metal3 34.95 $bus_y(VSS)    $east [um $bus_y(VSS) + 0.4]
 
 # PMOS well with its VDD tie between XTHP and XTDP
-rect nwell 23.7 [um $switch_y - 0.35] 27.3 [um $switch_y + 2.35]
+rect nwell 38.7 [um $switch_y - 0.35] 42.3 [um $switch_y + 2.35]
 rect nsd [um $tap_x - 0.15] [um $switch_y + 0.13] [um $tap_x + 0.15] [um $switch_y + 1.87]
 rect metal1 [um $tap_x - 0.13] [um $switch_y + 0.1] [um $tap_x + 0.13] [um $switch_y + 1.9]
 rect nsc [um $tap_x - 0.08] [um $switch_y + 0.2] [um $tap_x + 0.08] [um $switch_y + 1.8]
@@ -302,7 +304,7 @@ set vbncf_y [um {$res_y + 1.47}]
 set vbnc_y  [um {$res_y - 1.47}]
 stack $east_end $vbncf_y 1 3
 stack $east_end $vbnc_y 1 3
-rect metal3 [um $vbncf_x - 0.2] [um $vbncf_y - 0.2] [um $east_end + 0.2] [um $vbncf_y + 0.2]
+rect metal3 [um $east_end - 0.2] [um $vbncf_y - 0.2] [um $vbncf_x + 0.2] [um $vbncf_y + 0.2]
 rect metal3 [um $east_end - 0.2] [um $vbnc_y - 0.2] [um $vbnc_x + 0.2] [um $vbnc_y + 0.2]
 
 # ------------------------------------------------------------------------------
@@ -357,7 +359,7 @@ proc ring_tap {x1 y1 x2 y2} {
     rect via1 [um $x1 + 0.05] [um $y1 + 0.05] [um $x2 - 0.05] [um $y2 - 0.05]
     rect via2 [um $x1 + 0.05] [um $y1 + 0.05] [um $x2 - 0.05] [um $y2 - 0.05]
 }
-ring_tap [um $west + 0.11] -2.6 [um $ring_w - 0.11] -0.25
+ring_tap [um $west + 0.11] -4.6 [um $ring_w - 0.11] -0.25
 ring_tap [um $west + 0.11] [um $cap_y - 1.9] [um $ring_w - 0.11] [um $cap_y + 1.9]
 ring_tap [um $ring_e + 0.11] $bus_y(VSS) [um $east - 0.11] [um $bus_y(VSS) + 0.4]
 
@@ -365,8 +367,8 @@ ring_tap [um $ring_e + 0.11] $bus_y(VSS) [um $east - 0.11] [um $bus_y(VSS) + 0.4
 # Ports
 # ------------------------------------------------------------------------------
 
-pin VBN    metal3 $west 2.05 [um $west + 0.6] 2.7
-pin VSS    metal3 $west -2.7 [um $west + 0.6] -0.15
+pin VBN    metal3 $west 4.05 [um $west + 0.6] 4.7
+pin VSS    metal3 $west -4.7 [um $west + 0.6] -0.15
 pin HOLD   metal3 [um $east - 0.6] 0.8 $east 1.75
 pin VDD    metal3 [um $east - 0.6] -1.75 $east -0.8
 pin RAMP   metal3 [um $east - 0.6] $bus_y(RAMP) $east [um $bus_y(RAMP) + 0.4]

@@ -11,7 +11,7 @@
 * drain voltage as the sink's main device and the 1:1 copy carries no
 * channel-length error.
 
-XMR    nref   IBIAS  VSS    VSS    sg13_lv_nmos w=16u  l=5u   ng=4  ad=3.04p as=4.24p pd=17.52u ps=26.12u  $ replica of sink XM1, L >= 5u and 80 um2 for flicker and match
+XMR    nref   IBIAS  VSS    VSS    sg13_lv_nmos w=32u  l=10u  ng=4  ad=6.08p as=8.48p pd=33.52u ps=50.12u  $ replica of sink XM1, 320 um2 for slope match
 XMRC   IBIAS  VBNC   nref   VSS    sg13_lv_nmos w=2u   l=1u   ng=1  ad=0.68p as=0.68p pd=4.68u  ps=4.68u   $ replica of sink XMC, sets nref equal to x1
 
 * ------------------------------------------------------------------------------
@@ -27,7 +27,7 @@ XCF    VSS    VBN    VSS    VSS    sg13_lv_nmos w=200u l=10u  ng=40 ad=38p   as=
 * VBP branch
 * ------------------------------------------------------------------------------
 
-XMN2   VBP    IBIAS  VSS    VSS    sg13_lv_nmos w=16u  l=5u   ng=4  ad=3.04p as=4.24p pd=17.52u ps=26.12u  $ copy of XMR, uncascoded so that VBNC cannot hold it off
+XMN2   VBP    IBIAS  VSS    VSS    sg13_lv_nmos w=32u  l=10u  ng=4  ad=6.08p as=8.48p pd=33.52u ps=50.12u  $ copy of XMR, uncascoded so that VBNC cannot hold it off
 XP1    VBP    VBP    VDD    VDD    sg13_lv_pmos w=8u   l=1u   ng=2  ad=1.52p as=2.72p pd=8.76u  ps=17.36u  $ unit for the comparator tail and load (x7), same L
 
 * ------------------------------------------------------------------------------

@@ -11,7 +11,7 @@
 * because the kit's halo devices keep a large drain conductance even at long L.
 * XMC is a second, fixed cascode below the steering pair for that reason.
 
-XM1    x1     VBN    VSS    VSS    sg13_lv_nmos w=16u  l=5u   ng=4  ad=3.04p as=4.24p pd=17.52u ps=26.12u  $ L >= 5u for flicker, 80 um2 for slope match
+XM1    x1     VBN    VSS    VSS    sg13_lv_nmos w=32u  l=10u  ng=4  ad=6.08p as=8.48p pd=33.52u ps=50.12u  $ L of 10 um and 320 um2 for slope match
 XMC    x2     vbncf  x1     VSS    sg13_lv_nmos w=2u   l=1u   ng=1  ad=0.68p as=0.68p pd=4.68u  ps=4.68u   $ about 0.13 V more VGS than XMH, so it stays saturated
 
 * ------------------------------------------------------------------------------

@@ -129,22 +129,19 @@ was met, and nothing failed. The figures are given in the following table.
 `make mismatch` ran the full-scale bench at the slow and cold corners with
 ten fixed mismatch seeds each (the kit's mismatch models on every device,
 the drawn blocks from their extracted layouts, 21 December 2026, on the
-design of this commit). Every row was met
-in every sample: no full-scale or last-edge conversion gave 2047 or ERR,
-the 0.95 V and last-edge codes lay at most 1.77 LSB (slow) and 2.73 LSB
-(cold) from the line through the 0.40 V and 0.90 V codes, and the worst
-conversion took 243.6 ns. The range is not shown to hold at three sigma,
-however. The 0.95 V conversion trips 36.72 periods after its edge 0 on the
-mean at both corners (36.82 and 36.89 without mismatch), with a sigma of
-0.38 periods at slow and 0.55 at cold, so the mean plus three sigma is 37.84
-periods at slow and 38.36 at cold, against the last converting edge at 38.
-The input that trips at edge 38 is 0.972 V on the mean with a sigma of
-9.7 mV at cold, so about one part in a hundred (2.3 sigma) would give 2047
-just below 0.95 V there. The spread follows the ramp slope, whose sigma is
-1.0 % at slow and 1.5 % at cold (correlation 0.99 with the trip), that is
-the sink's current against its reference in the bias block. Ten samples
-give the sigma to within about a quarter. The item stays open in
-signoff/pending (lacramp design notes, section 1.8).
+design of this commit). Every row was met in every sample: no full-scale or
+last-edge conversion gave 2047 or ERR, the 0.95 V and last-edge codes lay at
+most 2.60 LSB (slow) and 2.64 LSB (cold) from the line through the 0.40 V
+and 0.90 V codes, and the worst conversion took 243.6 ns. The 0.95 V
+conversion trips 36.63 periods after its edge 0 on the mean at slow and
+36.81 at cold, with a sigma of 0.23 and 0.34 periods, so the mean plus
+three sigma is 37.33 and 37.82 periods against the last converting edge at
+38. The input that trips at edge 38 is 0.970 V on the mean with a sigma of
+5.9 mV at cold, 3.4 sigma above 0.95 V. Ten samples give the sigma to
+within about a quarter. The same run with the sink's main device and its
+reference at a quarter of their present area gave a sigma of 0.55 periods
+at cold and a three-sigma point past edge 38 (lacramp design notes,
+section 1.8).
 
 The numerical accuracy of the INL figure was checked at the typical corner
 on the extracted core with the convert bench (lacramp design notes, section
