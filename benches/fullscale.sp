@@ -28,11 +28,10 @@ let tfirst = 2e-9
 let tstart = tfirst + 9 * period
 let step = period / 2
 stop when time gt 1n
-* Steps of at most 200 ps. On the slow approach to a trip much longer steps
-* ran into the comparator's regeneration and stopped the run (timestep too
-* small). Against 100 ps, 200 ps moved no code of this bench by more than
-* 0.75 LSB at the cold corner and ran 12 % faster.
-tran 10p 1.3u 0 200p
+* Steps of at most 100 ps. On the slow approach to a trip longer steps ran
+* into the comparator's regeneration and stopped the run (timestep too
+* small), at 200 ps too, near the last converting edge at typical.
+tran 10p 1.3u 0 100p
 let half = vdd[length(vdd) - 1] / 2
 
 * ------------------------------------------------------------------------------

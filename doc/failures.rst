@@ -360,6 +360,15 @@ its fix. Figures come from schematic simulations unless stated.
   used. The first conversion also landed 1 ns from the probe's aim at the
   slow corner, so the probe's input serves only to start the aims.
 
+4.16 Full-scale bench stopped at 200 ps steps
+  After the sink's main device was enlarged, the full-scale bench at the
+  typical corner stopped with "timestep too small" at 854.7 ns, on the
+  approach to the trip of conversion 4, which is placed a quarter period
+  before edge 38, with steps of up to 200 ps (CI run of commit 4b2cd1f). The
+  slow approach to the trip ran into the comparator's regeneration, as in
+  4.6. The bench steps at up to 100 ps again, as before 4.14, at about 12 %
+  more CPU time.
+
 5. Layout
 =========
 
