@@ -235,15 +235,20 @@ following table.
      - CI over its aim
      - The edge bench finds the decision point on the front end and the
        TDC control block alone and converts only the aimed trips (six,
-       and at most four more); the full-scale bench steps at up to 200 ps;
-       the single deck and the power bench run from make targets only.
-     - README CPU table from the CI run.
+       and at most four more); the full-scale bench stepped at up to 200
+       ps until it stopped at typical after the sink was enlarged, and
+       steps at 100 ps again (lacramp design notes, section 4.16); the
+       single deck and the power bench run from make targets only.
+     - README CPU table from the CI run: 226 CPU-min of runs, 46 over the
+       aim, and the full-scale bench at fast 0.2 over the 20 a run may
+       take. Open.
    * - D3
      - Near the end of a ramp at the cold corner the ramp slows by 7 % in
        the last two periods before the trip.
      - bottom of the range, noise referral
-     - Measured: the drawn sink's current is flat to 0.11 to 0.19 % from
-       0.40 to 0.90 V and within 0.2 % down to 0.30 V at every corner, so
+     - Measured: the drawn sink's current is flat to 0.08 to 0.16 % from
+       0.40 to 0.90 V at every corner, and at 0.30 V it is 0.1 to 0.9 %
+       below its value at 0.65 V (0.9 % at slow), so
        the slowing near the trip (2 to 4 % in the sink bench) comes from
        the comparator's input capacitance as it turns on, the same for
        every conversion.
@@ -311,9 +316,9 @@ following table.
      - fullscale about 19, convert 15 to 20 at the halved tolerance and
        edge about 14.5 CPU-min a corner: over 180 CPU-min in all.
      - CI over its CPU budget
-     - Full-scale steps at up to 200 ps; the edge bench converts six aimed
-       trips and at most four more. The remaining excess is stated in the
-       README with its cause.
+     - Full-scale steps at up to 200 ps (back at 100 ps since, section
+       4.16); the edge bench converts six aimed trips and at most four
+       more. The remaining excess is stated in the README with its cause.
      - README CPU table from the CI run.
    * - V3
      - Only two of the four planted faults: none moves a figure of the

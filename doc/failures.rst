@@ -366,8 +366,10 @@ its fix. Figures come from schematic simulations unless stated.
   approach to the trip of conversion 4, which is placed a quarter period
   before edge 38, with steps of up to 200 ps (CI run of commit 4b2cd1f). The
   slow approach to the trip ran into the comparator's regeneration, as in
-  4.6. The bench steps at up to 100 ps again, as before 4.14, at about 12 %
-  more CPU time.
+  4.6. The bench steps at up to 100 ps again, as before 4.14, and then ran
+  at every corner (CI run of commit 9c0b5d3), but about 28 % slower, and at
+  the fast corner it took 20.2 CPU minutes, 0.2 over the 20 that a run may
+  take. That miss is open.
 
 5. Layout
 =========

@@ -34,7 +34,7 @@ layouts.
 ## 2 Results
 
 The figures in this section were printed by the CI run of 21 December 2026 on a
-clean clone of commit f22f3d9, `make test` with an empty HOME, unless a
+clean clone of commit 9c0b5d3, `make test` with an empty HOME, unless a
 paragraph names another run. `make test` runs signoff on each configuration
 in signoff/. The three drawn blocks ended SIGNOFF PASS, and the converter
 (signoff/lacramp.toml) ended SIGNOFF OPEN, every open item being listed in
@@ -53,34 +53,37 @@ The rows of signoff/lacramp.toml are given in the following table.
 
 | Row | Figure | Limit | typ | slow | cold | fast |
 |---|---|---|---|---|---|---|
-| inl | convert.inl_lsb | -3 to 3 LSB | 0.44 | 0.56 | 0.25 | 0.44 |
-| function_typ | convert.code_065 | 448 to 576 (typ only) | 564 | 615 | 612 | 514 |
-| function | convert.gain | 0.8 to 1.2 | 1.019 | 1.101 | 1.109 | 0.940 |
-| ring_reset | convert.ring_periods | at most 4 periods | 3.28 | 3.31 | 3.40 | 3.26 |
+| inl | convert.inl_lsb | -3 to 3 LSB | 0.25 | -1.00 | -0.50 | 1.00 |
+| function_typ | convert.code_065 | 448 to 576 (typ only) | 562 | 611 | 611 | 513 |
+| function | convert.gain | 0.8 to 1.2 | 1.016 | 1.095 | 1.108 | 0.937 |
+| ring_reset | convert.ring_periods | at most 4 periods | 3.28 | 3.41 | 3.43 | 3.30 |
 | under_range (project) | convert.under_range_faults | 0 | 0 | 0 | 0 | 0 |
 | conversion_time | fullscale.t_conv_ns | at most 250 ns | 243.5 | 243.6 | 243.6 | 243.5 |
-| ring_reset_fullscale | fullscale.ring_periods | at most 4 periods | 3.28 | 2.99 | 3.12 | 3.24 |
+| ring_reset_fullscale | fullscale.ring_periods | at most 4 periods | 3.28 | 3.00 | 3.12 | 3.31 |
 | fs_missed (project) | fullscale.fs_missed | 0 | 0 | 0 | 0 | 0 |
-| fs_line_err (project) | fullscale.fs_line_err_lsb | at most 4 LSB | 0.31 | 1.63 | 1.29 | 0.64 |
+| fs_line_err (project) | fullscale.fs_line_err_lsb | at most 4 LSB | 1.77 | 0.83 | 1.21 | 1.29 |
 | timeout_faults (project) | fullscale.timeout_faults | 0 | 0 | 0 | 0 | 0 |
 | ring_reset_edge | edge.ring_periods | at most 4 periods | 3.29 | 3.51 | 3.56 | 3.31 |
-| code_step (project) | edge.code_step_lsb | at most 2 LSB | 0.53 | 1.39 | 0.42 | 0.38 |
+| code_step (project) | edge.code_step_lsb | at most 2 LSB | 0.43 | 0.11 | 1.12 | 0.29 |
 | cal_count | ring.cal_phases | at least 64 phases | 111 | 68 | 68 | 165 |
-| noise | noise.vn_uv | at most 400 uV rms | 236 | 231 | 230 | 240 |
-| track_err (project) | track.track_err_uv | at most 58.6 uV | 0.4 | 1.4 | 32.2 | 0.1 |
+| noise | noise.vn_uv | at most 400 uV rms | 227 | 223 | 220 | 231 |
+| track_err (project) | track.track_err_uv | at most 58.6 uV | 0.4 | 1.5 | 32.1 | 0.1 |
 
 function_typ holds at the typical corner alone; the codes at the other
 corners are printed for information. The noise figure is an estimate from
-.noise (at typical: kT/C 48 uV, sink 213 uV of which 76 uV flicker and 199 uV thermal, comparator 90 uV). The offset sigma over 30 fixed-seed samples at the
-typical corner is 2.11 mV (limit 5). The code_step row takes the
+.noise (at typical: kT/C 48 uV, sink 203 uV of which 39 uV flicker and 199
+uV thermal, comparator 90 uV). The offset sigma over 30 fixed-seed samples
+at the typical corner is 2.11 mV (limit 5). The code_step row takes the
 trips within 10 ps of each other either side of the synchroniser's decision
 point, and within 25 ps where the scatter of the whole converter's trips
-leaves no closer pair (10 ps at typ and fast, 25 ps at slow and cold, from 6, 10, 10 and 8 conversions). The decision point lies -245, -415, -431 and -148 ps
-from the clock edge at typ, slow, cold and fast.
+leaves no closer pair. In this run every corner used ten conversions and
+the 25 ps window. The decision point lies -244, -416, -431 and -157 ps from
+the clock edge at typ, slow, cold and fast.
 
 Power is met but not judged in CI. `make power` (typical corner, extracted
 core, the controller as its synthesised kit-cell netlist in transistors, run
-on 21 December 2026 on the design of this commit) gave 0.720 mW against 0.8
+on 21 December 2026 on commit f22f3d9, before the sink's main device and its
+reference were enlarged at the same current) gave 0.720 mW against 0.8
 mW with conversions of 0.36 V back to back: 0.403 mW in the controller,
 0.296 mW in the front end, TDC and boundary cells, and 0.020 mW of charge
 into the controller's input pins. The controller's divider now evaluates
@@ -99,22 +102,26 @@ given in the following table.
 | Block | Area | DRC, LVS | Row | Limit | typ | slow | cold | fast |
 |---|---|---|---|---|---|---|---|---|
 | lacramp_holdcap | 51.6 x 50.3 um | clean, match | hold capacitance at 0.65 V | 1.6 to 2.1 pF | 1.84 | 2.02 | 2.02 | 1.66 |
-| lacramp_sink | 52.1 x 20.4 um | clean, match | ramp INL from the sink current against HOLD | -0.5 to 0.5 LSB | 0.18 | 0.23 | 0.18 | 0.15 |
-| lacramp_comp | 27.3 x 25.4 um | clean, match | delay on the nominal ramp | at most 5.77 ns | 4.34 | 5.11 | 4.27 | 3.65 |
+| lacramp_sink | 82.1 x 23.3 um | clean, match | ramp INL from the sink current against HOLD | -0.5 to 0.5 LSB | 0.15 | 0.19 | 0.16 | 0.13 |
+| lacramp_comp | 27.3 x 25.4 um | clean, match | delay on the nominal ramp | at most 5.77 ns | 4.39 | 5.14 | 4.31 | 3.71 |
 
-The sink bench also prints its current from 0.30 to 0.95 V (flat to 0.2 %
-over 0.40 to 0.90 V at every corner), the step on HOLD as RAMP rises (4 to 7
-mV) and the slope over the first five periods and the last two before the
-threshold against the settled slope (-2.5 to -3.9 % and -2.2 to -4.4 %). The
-slowing at the end comes from the comparator's input capacitance as it turns
-on, since the sink's current at 0.35 V is within 0.2 % of its value at
-0.65 V. Pictures of the three layouts are in doc/ (lacramp_holdcap.png,
+The sink bench also prints its current from 0.30 to 0.95 V (flat to 0.16 %
+over 0.40 to 0.90 V at every corner), the step on HOLD as RAMP rises (3.9 to
+8.2 mV) and the slope over the first five periods and the last two before
+the threshold against the settled slope (-2.5 to -3.9 % and -2.1 to -4.2
+%). The slowing at the end comes from the comparator's input capacitance as
+it turns on, since the sink's current at 0.40 V is within 0.2 % of its
+value at 0.65 V. The sink's main device and its reference in the bias block
+are 320 um2 each, for the range under mismatch (section 2.3). Pictures of the three layouts are in doc/ (lacramp_holdcap.png,
 lacramp_sink.png, lacramp_comp.png), made by `make layout-png`.
 
 ### 2.3 Runs outside CI
 
 `make crossings` ran the track, ring, hold capacitor, sink and comparator
-benches once at six crossed corners, on the design of this commit. Every row
+benches once at six crossed corners, on the working tree of 21 December
+2026 before commit d8e6175, with the sink's main device and its reference at
+a quarter of their present area and the ring bench before it swept six
+capture instants. They were not rerun since. Every row
 was met, and nothing failed. The figures are given in the following table.
 
 | Corner | track_err | cal_count | hold capacitance | ramp INL | comp delay |
@@ -129,7 +136,8 @@ was met, and nothing failed. The figures are given in the following table.
 `make mismatch` ran the full-scale bench at the slow and cold corners with
 ten fixed mismatch seeds each (the kit's mismatch models on every device,
 the drawn blocks from their extracted layouts, 21 December 2026, on the
-design of this commit). Every row was met in every sample: no full-scale or
+design of commit 4b2cd1f, whose full-scale bench stepped at up to 200 ps).
+Every row was met in every sample: no full-scale or
 last-edge conversion gave 2047 or ERR, the 0.95 V and last-edge codes lay at
 most 2.60 LSB (slow) and 2.64 LSB (cold) from the line through the 0.40 V
 and 0.90 V codes, and the worst conversion took 243.6 ns. The 0.95 V
@@ -158,31 +166,37 @@ eight runs sharing eight cores.
 
 | Bench | typ | slow | cold | fast |
 |---|---|---|---|---|
-| convert | 13.3 min | 11.1 min | 11.3 min | 14.5 min |
-| fullscale | 16.0 min | 14.6 min | 14.5 min | 16.2 min |
-| edge | 12.1 min | 14.2 min | 15.2 min | 16.3 min |
-| ring | 6.6 min | 4.1 min | 4.7 min | 8.1 min |
-| noise | 1.2 min | 1.0 min | 1.2 min | 1.0 min |
-| track | 1.0 min | 1.1 min | 1.1 min | 1.1 min |
-| offset | 5.7 min (30 samples) | | | |
+| convert | 13.5 min | 11.4 min | 12.1 min | 15.4 min |
+| fullscale | 18.8 min | 17.1 min | 17.5 min | 20.2 min |
+| edge | 16.0 min | 13.2 min | 14.1 min | 19.5 min |
+| ring | 6.3 min | 4.1 min | 4.5 min | 7.8 min |
+| noise | 1.1 min | 1.1 min | 1.1 min | 1.1 min |
+| track | 1.0 min | 1.0 min | 1.0 min | 1.1 min |
+| offset | 6.3 min (30 samples) | | | |
 | drawn blocks | DRC, LVS, extraction and the three rows at four corners, about 3 min in all | | | |
 | faults | the switch fault's track runs at four corners, about 4 min; the layout fault's LVS, seconds | | | |
 
-The runs in the table take 207 minutes together and the whole of `make test`
-209 CPU minutes (user time of the CI run, synthesis, RTL tests, layouts, DRC
-and LVS included), under the 240 that CI may take but 27 over the 180 aimed
-at for this stage, which leaves 31 for the model, linearity, logic and flow
-benches still to come instead of 60. The longest run is the full-scale bench
-at the fast corner, 16.3 minutes, under the 20 that a run may take. `make
-test` took 35 minutes on eight cores against the 30 aimed at. The whole
+The runs in the table take 226 minutes together and the whole of `make test`
+233 CPU minutes (user time of the CI run, synthesis, RTL tests, layouts, DRC
+and LVS included), under the 240 that CI may take but 46 over the 180 aimed
+at for this stage, which leaves 7 for the model, linearity, logic and flow
+benches still to come instead of 60. The full-scale bench at the fast
+corner took 20.2 minutes, 0.2 over the 20 that a run may take, and the edge
+bench there 19.5. The full-scale bench steps at up to 100 ps again, because
+at 200 ps it stopped at the typical corner after the sink was enlarged
+(lacramp design notes, section 4.16), and that costs it about 28 %. The edge
+bench used all ten of its conversions at every corner in this run. `make
+test` took 42 minutes on eight cores against the 30 aimed at. The whole
 converter costs about 0.75 CPU-s per simulated ns alone and about 1 with
-eight runs sharing the machine, nearly all of it the evaluation of some 900
-PSP transistors, and every conversion costs at least the eight periods of
-tracking that the switch needs, so the converter benches (convert 4, full
-scale 5 and edge 6 to 10 conversions a corner, plus the edge probe's 13 to
-15 trials) take 169 of the 207. The power bench is not among them (section
-2.1): its 21 CPU minutes would also take the runs together to 230 of the
-240.
+eight runs sharing the machine. A 120 ns run of the convert deck at
+typical, outside CI, took about 4 Newton iterations and 9 ms of model
+evaluation for each time point, over some 900 PSP transistors, and about 64
+time points a clock period, a third of them at the step limit. Every
+conversion costs at least the eight periods of tracking that the switch
+needs, so the converter benches (convert 4, full scale 5 and edge 10
+conversions a corner, plus the edge probe's 13 to 15 trials) take 189 of
+the 226. The power bench is not among them (section 2.1): its 21 CPU
+minutes would also take the runs together past the 240.
 
 ## 3 Set-up
 
