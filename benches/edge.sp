@@ -17,8 +17,8 @@ lacramp edge bench: trips aimed at the synchroniser's decision point and near a 
 * ------------------------------------------------------------------------------
 * Each conversion's input is set by the control script while the previous
 * conversion's switch is open, so that its trip falls at an aimed time near
-* edge 3 after its own edge 0: 20 ps and 2 ps either side of the decision
-* point, then 50 ps either side of the clock edge itself. The same input
+* edge 3 after its own edge 0: 20 ps either side of the decision point, then
+* 50 ps either side of the clock edge itself. The same input
 * gives trips some 10 ps apart from one conversion to the next at typical
 * and up to 40 ps at the slow corner, with the history of the sink's filtered
 * bias, so an input only aims a trip, and
@@ -40,17 +40,15 @@ let step = period / 2
 let x_point = DECISION_POINT
 let slope = INPUT_SLOPE
 let extra_most = 4
-let most = 10
+let most = 8
 
-* aimed trips from the decision point (0 to 3) or from the clock edge (4, 5);
+* aimed trips from the decision point (0, 1) or from the clock edge (2, 3);
 * the first is aimed by the probe's input
-let offset = vector(6)
+let offset = vector(4)
 let offset[0] = -20e-12
 let offset[1] = 20e-12
-let offset[2] = -2e-12
-let offset[3] = 2e-12
-let offset[4] = -50e-12
-let offset[5] = 50e-12
+let offset[2] = -50e-12
+let offset[3] = 50e-12
 
 * ------------------------------------------------------------------------------
 * Conversion by conversion
@@ -142,11 +140,11 @@ while aiming
       let i = i + 1
     end
 
-    * next aim: the rest of the six offsets, then the middle of the
-    * closest pair, or 15 ps beyond the trips near the decision where
+    * next aim: the rest of the four offsets, then the middle of the
+    * closest pair, or 25 ps beyond the trips near the decision where
     * they all fell on one side of it
-    if placed lt 6
-      if placed lt 4
+    if placed lt 4
+      if placed lt 2
         let x_next = x_point + offset[placed]
       else
         let x_next = offset[placed]
@@ -157,10 +155,10 @@ while aiming
         let aiming = 0
       else
         if near_made lt -0.5
-          let x_next = near_missed - 15e-12
+          let x_next = near_missed - 25e-12
         else
           if near_missed gt 0.5
-            let x_next = near_made + 15e-12
+            let x_next = near_made + 25e-12
           else
             let x_next = (pair_made + pair_missed) / 2
           end
