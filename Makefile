@@ -256,16 +256,13 @@ $(BUILD)/mismatch/%.log: | rtl syn layout
 	@signoff sim sweeps/mismatch.toml $* --corner slow,cold -j $(JOBS) --out $(BUILD)/mismatch/$* > $@ 2>&1 || echo "FAILED $*" >> $@
 
 # Every configuration in signoff/, the drawn blocks first. A failed one does
-# not stop the others, but fails the target. Six runs share the eight cores:
-# with eight at once each whole-converter run took about 20 % more CPU time
-# than alone, with six about 7 %.
+# not stop the others, but fails the target.
 CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
 CONFIGS := $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG)
-TEST_JOBS ?= 6
 
 test: rtl syn layout test-rtl
 	@status=0; \
-	for config in $(CONFIGS); do signoff run -j $(TEST_JOBS) $$config || status=1; done; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items in signoff/pending:"; \
 	cat signoff/pending; \
 	exit $$status

@@ -32,12 +32,33 @@ RIN    vin_src  vin      500
 .control
 set num_threads=1
 .include $ROOT/benches/lib/save.inc
-tran 10p 645n 0 50p
-rusage time
-
-let half = v(vdd)[0] / 2
 let period = 5.7693e-9
 let tfirst = 2e-9
+let step = 2 * period
+let tfourth = -1
+stop when time gt 1n
+tran 10p 645n 0 50p
+let half = vdd[length(vdd) - 1] / 2
+
+* The run ends two periods after the fourth strobe, which it polls for every
+* two periods, so that no corner runs on past its last conversion. The
+* strobe comes three to four periods after the trip, so the ring's reset is
+* still seen to five periods after the trip.
+let polls = 0
+while tfourth lt 0
+.include $ROOT/benches/lib/advance.inc
+  let polls = polls + 1
+  if polls gt 60
+    echo "error: no fourth strobe within 120 periods"
+    quit 1
+  end
+  let tfourth = -1
+  meas tran tfourth when v(valid)=$&half rise=4
+end
+let step = tfourth + 2 * period - time[length(time) - 1]
+.include $ROOT/benches/lib/advance.inc
+rusage time
+
 let tend = time[length(time) - 1]
 shell rm -f codes.txt
 let worst_ring = 0

@@ -24,7 +24,7 @@ lacramp edge bench: trips aimed at the synchroniser's decision point and near a 
 * bias, so an input only aims a trip, and
 * every figure is taken from the trip times measured. Each aim starts from
 * the last conversion's input and trip with the probe's slope. Where no trip
-* that edge 3 took lies within 10 ps of one that it did not, up to four more
+* that edge 3 took lies within 10 ps of one that it did not, up to six more
 * conversions aim at the middle of the closest such pair.
 VINS   vin_src  0   pwl(0 FIRST_INPUT 1 FIRST_INPUT)
 RIN    vin_src  vin      500
@@ -39,8 +39,8 @@ let target = 3
 let step = period / 2
 let x_point = DECISION_POINT
 let slope = INPUT_SLOPE
-let extra_most = 4
-let most = 8
+let extra_most = 6
+let most = 10
 
 * aimed trips from the decision point (0, 1) or from the clock edge (2, 3);
 * the first is aimed by the probe's input
@@ -141,7 +141,7 @@ while aiming
     end
 
     * next aim: the rest of the four offsets, then the middle of the
-    * closest pair, or 25 ps beyond the trips near the decision where
+    * closest pair, or 40 ps beyond the trips near the decision where
     * they all fell on one side of it
     if placed lt 4
       if placed lt 2
@@ -155,10 +155,10 @@ while aiming
         let aiming = 0
       else
         if near_made lt -0.5
-          let x_next = near_missed - 25e-12
+          let x_next = near_missed - 40e-12
         else
           if near_missed gt 0.5
-            let x_next = near_made + 25e-12
+            let x_next = near_made + 40e-12
           else
             let x_next = (pair_made + pair_missed) / 2
           end
@@ -183,8 +183,9 @@ while aiming
 end
 let total = c
 
-* last conversion through its strobe
-let step = 8 * period
+* last conversion through its strobe, which comes at most three periods
+* after SYNC is seen
+let step = 5 * period
 .include $ROOT/benches/lib/advance.inc
 rusage time
 

@@ -164,10 +164,13 @@ The second reading found the cases in the following table.
        last converting edge and returns 2047 while the conversion-time,
        ring-reset, INL and function rows all pass.
      - full scale lost unseen
-     - The fullscale bench converts 0.40, 0.90 and 0.95 V and a trip
-       placed before the last converting edge, and fails unless 0.95 V and
-       that trip give codes with ERR low near the line through the 0.40 V
-       and 0.90 V codes.
+     - The fullscale bench converts 0.40 and 0.95 V and a trip placed a
+       quarter period before the last converting edge, and fails unless
+       0.95 V and that trip give codes with ERR low, and the last-edge code
+       lies near the line through the 0.40 V and 0.95 V codes. Until
+       commit 39652e5 it also converted 0.90 V and held both codes against
+       the line through 0.40 V and 0.90 V (lacramp design notes, section
+       4.18).
      - project rows fullscale.fs_missed (0) and fullscale.fs_line_err_lsb
        (4 LSB), every corner.
    * - S2

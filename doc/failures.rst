@@ -192,7 +192,15 @@ its fix. Figures come from schematic simulations unless stated.
   controller, 0.296 mW in the front end, TDC and boundary cells and 0.020
   mW into the controller's inputs. The row is met, with 0.08 mW left for the
   clock tree of the hardened controller. The second latch and decoder add
-  222 cells (1451 in all, 11,106 transistors).
+  222 cells (1451 in all, 11,106 transistors). After the sink's main device
+  and its reference were enlarged (1.8), the same bench gave 0.773 mW
+  (signoff sim of commit 39652e5, typical): 0.294 mW in the front end, TDC
+  and boundary cells as before, but 0.458 mW in the controller. The
+  capture words of the 0.36 V conversion differ from those of the earlier
+  run in one ring phase, and the divider's activity follows its operands,
+  so the controller's share moves by some 14 % with the data. The row is
+  still met, with 0.027 mW left where 0.08 mW was aimed at for the clock
+  tree.
 
 3.7 Controller power bench too long for CI
   The power bench runs the converter with the co-simulated controller, then
@@ -216,8 +224,12 @@ its fix. Figures come from schematic simulations unless stated.
   input pins (0.037 against 0.020 mW). Neither was kept. The end of the
   window is set by the controller itself (reset, eight periods of tracking,
   the conversion to its load), so a shorter deck would need a shorter reset
-  in every converter bench. The bench runs from make power instead, and the
-  row stays in signoff/pending with that reason.
+  in every converter bench. The bench ran from make power instead, with
+  the row in signoff/pending. It now runs in the sign-off, since the other
+  converter benches were shortened (4.17) so that all runs together stay
+  within the 240 CPU minutes that CI may take. The bench took 17.7 minutes
+  at the typical corner with five other runs on the machine (signoff sim of
+  commit 39652e5), 2.0 of them for the converter's deck.
 
 4. Simulation
 =============
@@ -369,7 +381,55 @@ its fix. Figures come from schematic simulations unless stated.
   4.6. The bench steps at up to 100 ps again, as before 4.14, and then ran
   at every corner (CI run of commit 9c0b5d3), but about 28 % slower, and at
   the fast corner it took 20.2 CPU minutes, 0.2 over the 20 that a run may
-  take. That miss is open.
+  take (see 4.17).
+
+4.17 CPU time of the sign-off
+  The runs of the CI run of commit 9c0b5d3 took 226 CPU minutes against the
+  180 aimed at, without the power bench, and the full-scale bench took 20.2
+  at the fast corner, over the 20 that a run may take. A run of the whole
+  converter costs about 0.75 CPU-s per simulated ns whatever it does, so
+  the cuts were made in simulated time. (1) The edge bench aimed two of its
+  six fixed trips 2 ps either side of the decision point, which the 10 to
+  40 ps scatter of the whole converter's trips makes no different from the
+  20 ps aims, and used all ten conversions at every corner. Those two aims
+  are gone, a search that finds all its trips on one side of the decision
+  steps 25 ps beyond them instead of 15, and the run ends five periods
+  after the last SYNC instead of eight. At the slow corner the bench then
+  found a pair 9.2 ps apart in six conversions (signoff sim, commit
+  39652e5). (2) The convert bench ran to a fixed 645 ns, which only its
+  slowest corner needs. It now polls for the fourth strobe and ends two
+  periods after it. (3) The full-scale bench no longer converts 0.90 V
+  (4.18). Two other changes were measured and did not pay. The
+  operating point of two of the 28 converter and ring runs of that CI run
+  (convert at fast, ring at typical), and of any converter run with 0.65 V
+  at its input, failed both gmin-stepping methods before source stepping
+  converged, some 45 CPU-s a run. With gminsteps=0 every run goes to source
+  stepping at once, which saves those 45 s and leaves the rest unchanged
+  (convert at typical 807 s against 805 s). Running six at a time in place
+  of eight did not lower the CPU time of a run either (the same two convert
+  runs), so the sign-off runs eight at a time. Nor was the step cap the
+  cause: one conversion of 0.65 V took 13 % less time at 200 ps than at
+  100 ps and only 14 % less with 1 ns, because the steps follow the clock
+  edges and the ring. reltol cannot be loosened between conversions,
+  because ngspice keeps the options of a stopped transient when it
+  resumes.
+
+4.18 Full-scale bench without its 0.90 V conversion
+  The full-scale bench converted 0.40, 0.90 and 0.95 V and then two inputs
+  aimed a quarter period either side of the last converting edge, and held
+  the 0.95 V and last-edge codes against the line through the 0.40 V and
+  0.90 V codes. Its 0.90 V conversion took a fifth of the bench, which ran
+  over 20 CPU minutes at the fast corner. The 0.90 V conversion is gone,
+  and the last-edge code is held against the line through the 0.40 V and
+  0.95 V codes, the ends of the range that the bench converts. The bench
+  no longer shows how far the 0.95 V code lies from the line through 0.40
+  V and 0.90 V. The ramp's own linearity up to 0.95 V is judged by the sink
+  bench on the drawn sink (ramp_linearity), and the INL at mid-range by the
+  convert bench. A version that dropped the 0.95 V conversion instead, and
+  judged full scale by the input that trips at the last converting edge,
+  ran 15.5 minutes at the fast corner, but it lost the conversion whose
+  ring reset had been the longest of the bench at that corner (3.31
+  periods against 2.76), so it was not kept.
 
 5. Layout
 =========

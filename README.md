@@ -118,20 +118,22 @@ lacramp_sink.png, lacramp_comp.png), made by `make layout-png`.
 ### 2.3 Runs outside CI
 
 `make crossings` ran the track, ring, hold capacitor, sink and comparator
-benches once at six crossed corners, on the working tree of 21 December
-2026 before commit d8e6175, with the sink's main device and its reference at
-a quarter of their present area and the ring bench before it swept six
-capture instants. They were not rerun since. Every row
-was met, and nothing failed. The figures are given in the following table.
+benches once at six crossed corners, on 21 December 2026 on commit 39652e5,
+with the sink's main device and its reference at 320 um2 and the drawn
+blocks from their extracted layouts. Every row was met at every crossing,
+and nothing failed. The figures are given in the following table.
 
 | Corner | track_err | cal_count | hold capacitance | ramp INL | comp delay |
 |---|---|---|---|---|---|
-| ff, 1.08 V, 85 C, bcs | 0.4 uV | 107 | 1.66 pF | 0.19 LSB | 4.52 ns |
-| ff, 1.32 V, 85 C, bcs | 0.2 uV | 153 | 1.66 pF | 0.20 LSB | 4.36 ns |
-| tt, 1.2 V, 27 C, wcs | 0.4 uV | 111 | 2.02 pF | 0.18 LSB | 4.34 ns |
-| tt, 1.2 V, 27 C, bcs | 0.4 uV | 111 | 1.66 pF | 0.18 LSB | 4.34 ns |
-| ss, 1.08 V, 85 C, bcs | 1.5 uV | 69 | 1.66 pF | 0.23 LSB | 5.11 ns |
-| ff, 1.32 V, -40 C, wcs | 0.2 uV | 165 | 2.02 pF | 0.15 LSB | 3.65 ns |
+| ff, 1.08 V, 85 C, bcs | 0.4 uV | 107 | 1.66 pF | 0.16 LSB | 4.54 ns |
+| ff, 1.32 V, 85 C, bcs | 0.2 uV | 153 | 1.66 pF | 0.16 LSB | 4.40 ns |
+| tt, 1.2 V, 27 C, wcs | 0.4 uV | 111 | 2.02 pF | 0.15 LSB | 4.39 ns |
+| tt, 1.2 V, 27 C, bcs | 0.4 uV | 111 | 1.66 pF | 0.15 LSB | 4.39 ns |
+| ss, 1.08 V, 85 C, bcs | 1.5 uV | 68 | 1.66 pF | 0.19 LSB | 5.14 ns |
+| ff, 1.32 V, -40 C, wcs | 0.1 uV | 165 | 2.02 pF | 0.12 LSB | 3.71 ns |
+
+An earlier run on the tree before commit d8e6175, with the sink's main
+device at a quarter of its present area, had also met every row.
 
 `make mismatch` ran the full-scale bench at the slow and cold corners with
 ten fixed mismatch seeds each (the kit's mismatch models on every device,
