@@ -121,7 +121,7 @@ The first review's findings are listed in the following table.
      - power row passes falsely
      - The power bench runs the controller as its synthesised
        sg13g2_stdcell netlist in kit-cell transistors.
-     - power bench, typical corner (make power, outside CI: see D1).
+     - power bench in the sign-off, typical corner (see D1).
    * - R11
      - At the cold corner neither half of the transmission gate has
        overdrive near mid-scale, so a 0.65 V step takes 46 ns to settle.
@@ -228,23 +228,24 @@ following table.
        two or three times a conversion; then 0.720 mW, met, 0.403 mW in
        the controller, with a latch for each word so that the divider
        evaluates once a conversion (lacramp design notes, section 3.6).
-       The bench takes about 21 CPU minutes, more than a run in CI may
-       take, so the row is listed in signoff/pending with that reason
-       (section 3.7).
+       The bench runs in the sign-off since the other benches were
+       shortened (section 4.17): 0.772 mW at typical in the CI run of
+       commit b12e76b, met, in 19.7 CPU minutes.
    * - D2
      - A whole-converter run cost about 0.75 CPU-s per simulated ns, the
        edge bench spent 23 to 29 CPU-min a corner finding the decision
        point with whole conversions, and CI took 46 min.
      - CI over its aim
      - The edge bench finds the decision point on the front end and the
-       TDC control block alone and converts only the aimed trips (six,
-       and at most four more); the full-scale bench stepped at up to 200
-       ps until it stopped at typical after the sink was enlarged, and
-       steps at 100 ps again (lacramp design notes, section 4.16); the
-       single deck and the power bench run from make targets only.
-     - README CPU table from the CI run: 226 CPU-min of runs, 46 over the
-       aim, and the full-scale bench at fast 0.2 over the 20 a run may
-       take. Open.
+       TDC control block alone and converts only the aimed trips (four,
+       and at most six more, ending at the first pair within 10 ps); the
+       convert bench ends two periods after its last strobe; the full-scale
+       bench no longer converts 0.90 V (lacramp design notes, sections
+       4.17 and 4.18) and steps at 100 ps (4.16); the single and pedestal
+       decks run from make targets only.
+     - README CPU table from the CI run of commit b12e76b: 232 CPU-min
+       of runs with the power bench, 52 over the 180 aimed at; longest
+       run 19.7 min (power). The 180 is missed.
    * - D3
      - Near the end of a ramp at the cold corner the ramp slows by 7 % in
        the last two periods before the trip.

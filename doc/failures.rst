@@ -193,8 +193,8 @@ its fix. Figures come from schematic simulations unless stated.
   mW into the controller's inputs. The row is met, with 0.08 mW left for the
   clock tree of the hardened controller. The second latch and decoder add
   222 cells (1451 in all, 11,106 transistors). After the sink's main device
-  and its reference were enlarged (1.8), the same bench gave 0.773 mW
-  (signoff sim of commit 39652e5, typical): 0.294 mW in the front end, TDC
+  and its reference were enlarged (1.8), the same bench gave 0.772 mW
+  (signoff sim of commit 39652e5, typical, and the CI run of b12e76b): 0.294 mW in the front end, TDC
   and boundary cells as before, but 0.458 mW in the controller. The
   capture words of the 0.36 V conversion differ from those of the earlier
   run in one ring phase, and the divider's activity follows its operands,
@@ -229,7 +229,8 @@ its fix. Figures come from schematic simulations unless stated.
   converter benches were shortened (4.17) so that all runs together stay
   within the 240 CPU minutes that CI may take. The bench took 17.7 minutes
   at the typical corner with five other runs on the machine (signoff sim of
-  commit 39652e5), 2.0 of them for the converter's deck.
+  commit 39652e5), 2.0 of them for the converter's deck, and 19.7 in the
+  CI run of commit b12e76b.
 
 4. Simulation
 =============
@@ -393,21 +394,30 @@ its fix. Figures come from schematic simulations unless stated.
   40 ps scatter of the whole converter's trips makes no different from the
   20 ps aims, and used all ten conversions at every corner. Those two aims
   are gone, a search that finds all its trips on one side of the decision
-  steps 25 ps beyond them instead of 15, and the run ends five periods
-  after the last SYNC instead of eight. At the slow corner the bench then
-  found a pair 9.2 ps apart in six conversions (signoff sim, commit
-  39652e5). (2) The convert bench ran to a fixed 645 ns, which only its
-  slowest corner needs. It now polls for the fourth strobe and ends two
-  periods after it. (3) The full-scale bench no longer converts 0.90 V
-  (4.18). Two other changes were measured and did not pay. The
+  steps 40 ps beyond them instead of 15, and the run ends five periods
+  after the last SYNC instead of eight. A first cut with at most four
+  conversions after the fixed aims and 25 ps steps found a pair 9.2 ps
+  apart in six conversions at the slow corner (signoff sim, commit
+  39652e5), but no pair within 25 ps at the fast corner, which failed the
+  bench (CI run of commit 39652e5). The bench now allows up to six, ten
+  conversions in all as before. (2) The full-scale bench no longer converts 0.90 V (4.18). In the
+  CI run of commit b12e76b the full-scale bench took 16 % less than in that
+  of 9c0b5d3, the edge bench 7 % less (ten conversions at slow, seven or
+  eight elsewhere), and all runs with the power bench 232 minutes, 52 over
+  the 180 aimed at. Three other changes were measured and did not pay. The
+  convert bench ran to a fixed 645 ns, which only its slowest corner
+  needs. It now polls for the fourth strobe and ends two periods after it,
+  which changed its time by -6 to +4 % from corner to corner, because the
+  idle tail after the last conversion costs little. The
   operating point of two of the 28 converter and ring runs of that CI run
   (convert at fast, ring at typical), and of any converter run with 0.65 V
   at its input, failed both gmin-stepping methods before source stepping
   converged, some 45 CPU-s a run. With gminsteps=0 every run goes to source
   stepping at once, which saves those 45 s and leaves the rest unchanged
   (convert at typical 807 s against 805 s). Running six at a time in place
-  of eight did not lower the CPU time of a run either (the same two convert
-  runs), so the sign-off runs eight at a time. Nor was the step cap the
+  of eight did not lower the CPU time of a run either (convert at typical
+  took 805 s with eight at once and 807 s with six), so the sign-off runs
+  eight at a time. Nor was the step cap the
   cause: one conversion of 0.65 V took 13 % less time at 200 ps than at
   100 ps and only 14 % less with 1 ns, because the steps follow the clock
   edges and the ring. reltol cannot be loosened between conversions,

@@ -34,7 +34,7 @@ layouts.
 ## 2 Results
 
 The figures in this section were printed by the CI run of 21 December 2026 on a
-clean clone of commit 9c0b5d3, `make test` with an empty HOME, unless a
+clean clone of commit b12e76b, `make test` with an empty HOME, unless a
 paragraph names another run. `make test` runs signoff on each configuration
 in signoff/. The three drawn blocks ended SIGNOFF PASS, and the converter
 (signoff/lacramp.toml) ended SIGNOFF OPEN, every open item being listed in
@@ -61,13 +61,14 @@ The rows of signoff/lacramp.toml are given in the following table.
 | conversion_time | fullscale.t_conv_ns | at most 250 ns | 243.5 | 243.6 | 243.6 | 243.5 |
 | ring_reset_fullscale | fullscale.ring_periods | at most 4 periods | 3.28 | 3.00 | 3.12 | 3.31 |
 | fs_missed (project) | fullscale.fs_missed | 0 | 0 | 0 | 0 | 0 |
-| fs_line_err (project) | fullscale.fs_line_err_lsb | at most 4 LSB | 1.77 | 0.83 | 1.21 | 1.29 |
+| fs_line_err (project) | fullscale.fs_line_err_lsb | at most 4 LSB | 0.94 | 0.26 | 0.35 | 0.17 |
 | timeout_faults (project) | fullscale.timeout_faults | 0 | 0 | 0 | 0 | 0 |
-| ring_reset_edge | edge.ring_periods | at most 4 periods | 3.29 | 3.51 | 3.56 | 3.31 |
-| code_step (project) | edge.code_step_lsb | at most 2 LSB | 0.43 | 0.11 | 1.12 | 0.29 |
+| ring_reset_edge | edge.ring_periods | at most 4 periods | 3.28 | 3.51 | 3.56 | 3.31 |
+| code_step (project) | edge.code_step_lsb | at most 2 LSB | 0.51 | 1.03 | 0.46 | 0.36 |
 | cal_count | ring.cal_phases | at least 64 phases | 111 | 68 | 68 | 165 |
 | noise | noise.vn_uv | at most 400 uV rms | 227 | 223 | 220 | 231 |
-| track_err (project) | track.track_err_uv | at most 58.6 uV | 0.4 | 1.5 | 32.1 | 0.1 |
+| track_err (project) | track.track_err_uv | at most 58.6 uV | 0.4 | 1.4 | 32.1 | 0.1 |
+| power | power.power_mw | at most 0.8 mW (typ only) | 0.772 |  |  |  |
 
 function_typ holds at the typical corner alone; the codes at the other
 corners are printed for information. The noise figure is an estimate from
@@ -76,22 +77,26 @@ uV thermal, comparator 90 uV). The offset sigma over 30 fixed-seed samples
 at the typical corner is 2.11 mV (limit 5). The code_step row takes the
 trips within 10 ps of each other either side of the synchroniser's decision
 point, and within 25 ps where the scatter of the whole converter's trips
-leaves no closer pair. In this run every corner used ten conversions and
-the 25 ps window. The decision point lies -244, -416, -431 and -157 ps from
-the clock edge at typ, slow, cold and fast.
+leaves no closer pair. In this run the edge bench found a pair within 10 ps
+at typ, cold and fast after 7, 7 and 8 conversions, and used all ten and
+the 25 ps window at slow. The decision point lies -239, -409, -400 and -144
+ps from the clock edge at typ, slow, cold and fast. The full-scale bench
+holds the last-edge code against the line through its own 0.40 V and 0.95 V
+codes.
 
-Power is met but not judged in CI. `make power` (typical corner, extracted
-core, the controller as its synthesised kit-cell netlist in transistors, run
-on 21 December 2026 on commit f22f3d9, before the sink's main device and its
-reference were enlarged at the same current) gave 0.720 mW against 0.8
-mW with conversions of 0.36 V back to back: 0.403 mW in the controller,
-0.296 mW in the front end, TDC and boundary cells, and 0.020 mW of charge
-into the controller's input pins. The controller's divider now evaluates
-once a conversion, because the fine and calibration words have a latch each
-(lacramp design notes, section 3.6). The bench takes about 21 CPU minutes,
-17.5 of them for the controller alone in transistors, more than the 20 that
-a run in CI may take (section 3.7), so it is a make target and the row
-stays in signoff/pending with that reason.
+The power row is judged at the typical corner by a command bench of two
+decks: the converter with the co-simulated controller (extracted core,
+conversions of 0.36 V back to back, the shortest cycle) records the
+controller's inputs as the boundary cells drive them, and the controller's
+synthesised kit-cell netlist then runs alone in transistors on those inputs
+over one whole cycle. The bench gave 0.772 mW against 0.8 mW: 0.294 mW in the
+front end, TDC and boundary cells, 0.458 mW in the controller, and 0.020 mW
+of charge into the controller's input pins. The controller's share follows
+the data: an earlier run with the same controller (commit f22f3d9, with the
+sink's main device at a quarter of its area) captured words one ring phase
+apart and gave 0.403 mW for it and 0.720 mW in all (lacramp design notes,
+section 3.6). This leaves less than the 0.08 mW aimed at for the clock
+tree of the hardened controller.
 
 ### 2.2 Drawn blocks
 
@@ -138,7 +143,9 @@ device at a quarter of its present area, had also met every row.
 `make mismatch` ran the full-scale bench at the slow and cold corners with
 ten fixed mismatch seeds each (the kit's mismatch models on every device,
 the drawn blocks from their extracted layouts, 21 December 2026, on the
-design of commit 4b2cd1f, whose full-scale bench stepped at up to 200 ps).
+design of commit 4b2cd1f, whose full-scale bench stepped at up to 200 ps and
+still converted 0.90 V, so that its line ran through the 0.40 V and 0.90 V
+codes).
 Every row was met in every sample: no full-scale or
 last-edge conversion gave 2047 or ERR, the 0.95 V and last-edge codes lay at
 most 2.60 LSB (slow) and 2.64 LSB (cold) from the line through the 0.40 V
@@ -168,37 +175,44 @@ eight runs sharing eight cores.
 
 | Bench | typ | slow | cold | fast |
 |---|---|---|---|---|
-| convert | 13.5 min | 11.4 min | 12.1 min | 15.4 min |
-| fullscale | 18.8 min | 17.1 min | 17.5 min | 20.2 min |
-| edge | 16.0 min | 13.2 min | 14.1 min | 19.5 min |
-| ring | 6.3 min | 4.1 min | 4.5 min | 7.8 min |
-| noise | 1.1 min | 1.1 min | 1.1 min | 1.1 min |
-| track | 1.0 min | 1.0 min | 1.0 min | 1.1 min |
-| offset | 6.3 min (30 samples) | | | |
-| drawn blocks | DRC, LVS, extraction and the three rows at four corners, about 3 min in all | | | |
-| faults | the switch fault's track runs at four corners, about 4 min; the layout fault's LVS, seconds | | | |
+| power | 19.7 min |  |  |  |
+| convert | 13.5 min | 11.8 min | 12.2 min | 14.5 min |
+| fullscale | 15.6 min | 14.5 min | 14.8 min | 16.8 min |
+| edge | 13.3 min | 15.3 min | 12.5 min | 17.2 min |
+| ring | 6.1 min | 4.2 min | 4.9 min | 8.3 min |
+| noise | 1.4 min | 1.3 min | 1.6 min | 1.3 min |
+| track | 1.1 min | 1.1 min | 1.2 min | 1.2 min |
+| offset | 6.6 min (30 samples) | | | |
+| drawn blocks | DRC, LVS, extraction and the three rows at four corners, about 1.5 min in all | | | |
+| faults | the switch fault's track runs at four corners, about 1.5 min; the layout fault's LVS, seconds | | | |
 
-The runs in the table take 226 minutes together and the whole of `make test`
-233 CPU minutes (user time of the CI run, synthesis, RTL tests, layouts, DRC
-and LVS included), under the 240 that CI may take but 46 over the 180 aimed
-at for this stage, which leaves 7 for the model, linearity, logic and flow
-benches still to come instead of 60. The full-scale bench at the fast
-corner took 20.2 minutes, 0.2 over the 20 that a run may take, and the edge
-bench there 19.5. The full-scale bench steps at up to 100 ps again, because
-at 200 ps it stopped at the typical corner after the sink was enlarged
-(lacramp design notes, section 4.16), and that costs it about 28 %. The edge
-bench used all ten of its conversions at every corner in this run. `make
-test` took 42 minutes on eight cores against the 30 aimed at. The whole
-converter costs about 0.75 CPU-s per simulated ns alone and about 1 with
-eight runs sharing the machine. A 120 ns run of the convert deck at
-typical, outside CI, took about 4 Newton iterations and 9 ms of model
-evaluation for each time point, over some 900 PSP transistors, and about 64
-time points a clock period, a third of them at the step limit. Every
-conversion costs at least the eight periods of tracking that the switch
-needs, so the converter benches (convert 4, full scale 5 and edge 10
-conversions a corner, plus the edge probe's 13 to 15 trials) take 189 of
-the 226. The power bench is not among them (section 2.1): its 21 CPU
-minutes would also take the runs together past the 240.
+The runs in the table take 232 minutes together and the whole of `make test`
+234 CPU minutes (user time of the CI run, synthesis, RTL tests, layouts, DRC
+and LVS included), under the 240 that CI may take but 52 over the 180 aimed
+at for this stage, which leaves 6 for the model, linearity, logic and flow
+benches still to come instead of 60. The longest run was the power bench at
+19.7 minutes, under the 20 that a run may take. `make test` took 42 minutes
+on eight cores against the 30 aimed at.
+
+Since the CI run of commit 9c0b5d3 (226 minutes of runs without the power
+bench), the full-scale bench no longer converts 0.90 V (lacramp design
+notes, section 4.18), which cut it by 16 %, and the edge bench dropped its
+two 2 ps aims, so that its search for a pair of trips within 10 ps starts
+two conversions earlier and ended after seven or eight conversions at three
+corners, which cut it by 7 %. That made room for
+the power bench inside the 240, but not inside the 180. The convert bench
+now ends two periods after its last strobe, which changed its time by -6 to
++4 % from corner to corner, because the idle tail after the last conversion
+costs little, and the operating point now goes to source stepping at once,
+which saves some 45 s only where gmin stepping had failed (section 4.17). The whole converter costs about
+0.75 CPU-s per simulated ns: about 4 Newton iterations and 9 ms of model
+evaluation for each time point over some 900 PSP transistors, and about 64
+time points a clock period, which follow the clock edges and the ring more
+than the step limit. Every conversion costs at least the eight periods of
+tracking that the switch needs, so the converter benches (convert 4, full
+scale 4 and edge up to 10 conversions a corner, the edge probe's 13 to 15
+trials, and the power bench) take 192 of the 232. No further cut was found
+that keeps every case that a row needs.
 
 ## 3 Set-up
 
@@ -207,7 +221,7 @@ minutes would also take the runs together past the 240.
 
 `make sim BENCH=convert CORNER=slow` runs one bench at one corner. `make
 convert` converts 0.65 V once at the typical corner and prints the code, and
-`make power` runs the power bench (section 2.1). `make pedestal CORNER=cold`
+`make power` runs the power bench of section 2.1 alone. `make pedestal CORNER=cold`
 runs the front end alone at the three convert inputs and prints the switch's
 step on HOLD and the front end's own INL. `make crossings` and `make
 mismatch` run the sweeps of section 2.3, and `make layout` writes the GDS of
