@@ -199,7 +199,7 @@ its fix. Figures come from schematic simulations unless stated.
   capture words of the 0.36 V conversion differ from those of the earlier
   run in one ring phase, and the divider's activity follows its operands,
   so the controller's share moves by some 14 % with the data. The row is
-  still met, with 0.027 mW left where 0.08 mW was aimed at for the clock
+  still met, with 0.028 mW left where 0.08 mW was aimed at for the clock
   tree.
 
 3.7 Controller power bench too long for CI
