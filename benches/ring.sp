@@ -11,11 +11,10 @@ lacramp ring bench
 * Every trip gets a slot of five periods. Edge 0 of slot i is at (1 + 5 i) T.
 * The trip comes 0.3 T after edge 1, so edge 2 is m, edge 3 is kf and edge 4
 * is kf + 1, and each slot moves the trip one step later against the clock.
-* The step is a sixth of a ring cycle, taken from a first short run, so six
+* The step is a sixth of a ring cycle, measured on the first trip, so six
 * trips cover the cycle five phases apart.
 .param period  = 5.769n
 .param slot    = {5*period}
-.param step    = 150p
 
 * ------------------------------------------------------------------------------
 * Supply and clock
@@ -45,8 +44,9 @@ Cw_ramp  ramp      0        20f    $ wire estimate, to sink and TDC
 * Comparator output stage
 * ------------------------------------------------------------------------------
 * The source repeats every slot plus one step, which walks the trip across
-* the ring cycle. TRIP falls again 3 T later, after the clear.
-Vtrip    trip_src  0        pulse({vdd} 0 {2.3*period} 200p 200p {3*period} {slot+step})
+* the ring cycle. TRIP falls again 3 T later, after the clear. It repeats
+* every slot alone until the step is known.
+Vtrip    trip_src  0        pulse({vdd} 0 {2.3*period} 200p 200p {3*period} {slot})
 Rtrip    trip_src  trip_in  1k
 Xtrip    trip      trip_in  vdd 0  sg13g2_inv_2
 Cw_trip  trip      0        10f    $ wire estimate, comparator to KEY latch
@@ -128,9 +128,17 @@ save v(vdd) v(clk_src) v(xtdc.key)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12)
 + v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24)
 
-* Ring cycle from the first trip alone
-tran 10p 25n 0 100p
+* Ring cycle from the first trip, which the run stops after. Every vector
+* that outlives the stop is made before the run starts.
+let period = 5.769e-9
+let vsupply = 0
+let t_stop = (5*trips + 2)*period
+let t_first = 25e-9
+set t_firstv = "$&t_first"
+stop when time gt $t_firstv
+tran 10p $&t_stop 0 100p
 let half = v(vdd)[0]/2
+let vsupply = v(vdd)[0]
 let c2 = -1
 let c3 = -1
 meas tran c2 when v(clk_src)=$&half rise=2
@@ -148,18 +156,19 @@ end
 let cycle = (rise_b - rise_a)/2
 let step = cycle/6
 echo "ring cycle $&cycle s, trip step $&step s"
-alterparam step = $&step
-reset
 
-* Whole sweep
-let t_stop = (5*trips + 2)*period
-tran 10p $&t_stop 0 100p
-let half = v(vdd)[0]/2
-let c2 = -1
-let c3 = -1
-meas tran c2 when v(clk_src)=$&half rise=2
-meas tran c3 when v(clk_src)=$&half rise=3
-let period = c3 - c2
+* Whole sweep, the later trips placed from the step
+let trip_delay = 2.3*period
+let trip_width = 3*period
+let trip_period = 5*period + step
+alter @vtrip[pulse] = [ $&vsupply 0 $&trip_delay 200e-12 200e-12 $&trip_width $&trip_period ]
+delete all
+resume
+let t_end = time[length(time) - 1]
+if t_end lt t_stop - 1e-12
+  echo "error: the sweep ended at $&t_end before $&t_stop"
+  quit 1
+end
 
 let i = 0
 while i < trips
