@@ -11,13 +11,12 @@ lacramp fullscale bench: 0.95 V and trips on either side of the last converting 
 * ------------------------------------------------------------------------------
 * Input
 * ------------------------------------------------------------------------------
-* Conversions 1 and 2 take 0.40 and 0.95 V, the step falling while the switch
-* is open, as in the convert bench. The control script stops at the trip of
-* conversion 2 and, from the slope and trip time measured there, places the
-* trip of conversion 3 a quarter period before edge 38 (kf = 39, the last
-* converting edge) and the trip of conversion 4 a quarter period after it
-* (a timeout).
-VINS   vin_src  0   pwl(0 0.40 {tstart+2*period} 0.40 {tstart+2*period+1n} 0.95)
+* Conversion 1 takes 0.95 V. The control script stops at its trip and, from
+* the slope and trip time measured there, places the trip of conversion 2 a
+* quarter period before edge 38 (kf = 39, the last converting edge) and the
+* trip of conversion 3 a quarter period after it (a timeout). Each new input
+* arrives while the switch is open.
+VINS   vin_src  0   pwl(0 0.95 1 0.95)
 RIN    vin_src  vin      500
 
 .control
@@ -25,7 +24,6 @@ set num_threads=1
 .include $ROOT/benches/lib/save.inc
 let period = 5.7693e-9
 let tfirst = 2e-9
-let tstart = tfirst + 9 * period
 let step = period / 2
 stop when time gt 1n
 * Steps of at most 100 ps. On the slow approach to a trip longer steps ran
@@ -35,7 +33,7 @@ tran 10p 1.3u 0 100p
 let half = vdd[length(vdd) - 1] / 2
 
 * ------------------------------------------------------------------------------
-* Up to the trip of conversion 2
+* Up to the trip of conversion 1
 * ------------------------------------------------------------------------------
 * TRIP stays high from a trip until the switch closes at kf + 1, so a poll
 * every half period sees each trip at least 1.5 periods before then. Only a
@@ -45,11 +43,11 @@ let trips = 0
 let trace = v(xdut.trip)
 let was_high = trace[length(trace) - 1] gt half
 let polls = 0
-while trips lt 2
+while trips lt 1
 .include $ROOT/benches/lib/advance.inc
   let polls = polls + 1
   if polls gt 300
-    echo "error: conversion 2 did not trip"
+    echo "error: conversion 1 did not trip"
     quit 1
   end
   let trace = v(xdut.trip)
@@ -63,7 +61,7 @@ end
 * slope and trip time of the 0.95 V conversion
 let tnow = time[length(time) - 1]
 let ttrk = -1
-meas tran ttrk when v(xdut.trk)=$&half fall=2
+meas tran ttrk when v(xdut.trk)=$&half fall=1
 let tedge0 = tfirst + floor((ttrk - tfirst) / period) * period
 let ttrip = -1
 meas tran ttrip when v(xdut.trip)=$&half rise=1 from=$&ttrk
@@ -85,14 +83,12 @@ echo "vin_after = $&vin_after"
 let trip_periods_095 = tau / period
 echo "trip_periods_095 = $&trip_periods_095"
 
-* conversion 3 input, while the switch is still open
-let t1 = tstart + 2 * period
-let t1b = t1 + 1e-9
-let t3 = tnow + 0.2e-9
-let t3b = t3 + 1e-9
-alter @vins[pwl] = [ 0 0.40 $&t1 0.40 $&t1b 0.95 $&t3 0.95 $&t3b $&vin_before ]
+* conversion 2 input, while the switch is still open
+let t2 = tnow + 0.2e-9
+let t2b = t2 + 1e-9
+alter @vins[pwl] = [ 0 0.95 $&t2 0.95 $&t2b $&vin_before ]
 
-* conversion 4 input, one period after edge 0 of conversion 3
+* conversion 3 input, one period after edge 0 of conversion 2
 let seen_high = 0
 let polls = 0
 let done = 0
@@ -100,7 +96,7 @@ while done eq 0
 .include $ROOT/benches/lib/advance.inc
   let polls = polls + 1
   if polls gt 40
-    echo "error: conversion 3 did not start"
+    echo "error: conversion 2 did not start"
     quit 1
   end
   let trace = v(xdut.trk)
@@ -112,14 +108,14 @@ while done eq 0
     let done = 1
   end
 end
-let tnow4 = time[length(time) - 1]
-let t4 = tnow4 + period
-let t4b = t4 + 1e-9
-alter @vins[pwl] = [ 0 0.40 $&t1 0.40 $&t1b 0.95 $&t3 0.95 $&t3b $&vin_before $&t4 $&vin_before $&t4b $&vin_after ]
+let tnow3 = time[length(time) - 1]
+let t3 = tnow3 + period
+let t3b = t3 + 1e-9
+alter @vins[pwl] = [ 0 0.95 $&t2 0.95 $&t2b $&vin_before $&t3 $&vin_before $&t3b $&vin_after ]
 
-* on to five periods past the timeout strobe of conversion 4 (edge 40 after
-* its edge 0 at kf + 9 = 48 periods after that of conversion 3)
-let step = tnow4 + 93 * period - time[length(time) - 1]
+* on to five periods past the timeout strobe of conversion 3 (edge 40 after
+* its edge 0 at kf + 9 = 48 periods after that of conversion 2)
+let step = tnow3 + 93 * period - time[length(time) - 1]
 .include $ROOT/benches/lib/advance.inc
 rusage time
 
@@ -130,7 +126,7 @@ let tend = time[length(time) - 1]
 let worst_conv = 0
 let worst_ring = 0
 let nth = 1
-foreach label 040 095 before after
+foreach label 095 before after
 .include $ROOT/benches/lib/conversion.inc
   echo "dout_$label = $&dout"
   echo "dfrac_$label = $&dfrac"
@@ -138,6 +134,7 @@ foreach label 040 095 before after
   echo "t_conv_ns_$label = $&tconv"
   echo "ring_periods_$label = $&ring"
   let code_$label = code
+  let tau_$label = ttrip - tedge0
   let dout_$label = dout
   let err_$label = errbit
   if tconv gt worst_conv
@@ -148,11 +145,12 @@ foreach label 040 095 before after
   end
   let nth = nth + 1
 end
-let tedge0_after = tedge0
 
 * ------------------------------------------------------------------------------
-* Last converting edge against the line through the 0.40 V and 0.95 V codes
+* Last converting edge against the 0.95 V code
 * ------------------------------------------------------------------------------
+* The last-edge code must exceed the 0.95 V code by what the time between
+* their trips is worth, 32 LSB a period.
 let missed = 0
 if dout_095 eq 2047 or err_095 eq 1
   let missed = missed + 1
@@ -162,8 +160,7 @@ if dout_before eq 2047 or err_before eq 1
 end
 echo "fs_missed = $&missed"
 if missed eq 0
-  let lsb_per_volt = (code_095 - code_040) / 0.55
-  let line_before = code_040 + (vin_before - 0.40) * lsb_per_volt
+  let line_before = code_095 + 32 * (tau_before - tau_095) / period
   let line_err = abs(code_before - line_before)
   echo "fs_line_err_lsb = $&line_err"
 end
@@ -176,7 +173,7 @@ if dout_after ne 2047 or err_after eq 1
   let faults = faults + 1
 end
 let extra_valid = -1
-meas tran extra_valid when v(valid)=$&half rise=5
+meas tran extra_valid when v(valid)=$&half rise=4
 if extra_valid gt 0
   let faults = faults + 1
 end
