@@ -32,7 +32,7 @@ RIN    vin_src  vin      500
 .control
 set num_threads=1
 .include $ROOT/benches/lib/save.inc
-save v(xdut.sync)
+save v(xdut.xtiming.sync)
 let period = 5.7693e-9
 let tfirst = 2e-9
 let target = 3
@@ -78,7 +78,7 @@ stop when time gt 1n
 * section 4.14).
 tran 10p 2u 0 200p
 let half = vdd[length(vdd) - 1] / 2
-let trace = v(xdut.sync)
+let trace = v(xdut.xtiming.sync)
 let was_high = trace[length(trace) - 1] gt half
 let polls = 0
 let c = 0
@@ -89,7 +89,7 @@ while aiming
     echo "error: conversion $&c did not synchronise"
     quit 1
   end
-  let trace = v(xdut.sync)
+  let trace = v(xdut.xtiming.sync)
   let is_high = trace[length(trace) - 1] gt half
   let rising = is_high gt was_high
   let was_high = is_high
@@ -101,7 +101,7 @@ while aiming
     let ttrip = -1
     meas tran ttrip when v(xdut.trip)=$&half rise=$&nth
     let tsync = -1
-    meas tran tsync when v(xdut.sync)=$&half rise=$&nth
+    meas tran tsync when v(xdut.xtiming.sync)=$&half rise=$&nth
     if ttrk lt 0 or ttrip lt 0 or tsync lt 0
       echo "error: conversion $&nth has no edge 0, trip or SYNC"
       quit 1

@@ -22,11 +22,14 @@ RIN    vin_src  vin      500
 
 .control
 set num_threads=1
-save v(vdd) i(vdd) v(xdut.trk) v(xdut.clkl) v(xdut.rstl) v(xdut.convl) v(xdut.syncl)
-+ v(xdut.ql0) v(xdut.ql1) v(xdut.ql2) v(xdut.ql3) v(xdut.ql4) v(xdut.ql5) v(xdut.ql6)
-+ v(xdut.ql7) v(xdut.ql8) v(xdut.ql9) v(xdut.ql10) v(xdut.ql11) v(xdut.ql12) v(xdut.ql13)
-+ v(xdut.ql14) v(xdut.ql15) v(xdut.ql16) v(xdut.ql17) v(xdut.ql18) v(xdut.ql19) v(xdut.ql20)
-+ v(xdut.ql21) v(xdut.ql22) v(xdut.ql23) v(xdut.ql24)
+save v(vdd) i(vdd) v(xdut.trk) v(xdut.xtiming.clkl) v(xdut.xtiming.rstl)
++ v(xdut.xtiming.convl) v(xdut.xtiming.syncl) v(xdut.xtiming.ql0) v(xdut.xtiming.ql1)
++ v(xdut.xtiming.ql2) v(xdut.xtiming.ql3) v(xdut.xtiming.ql4) v(xdut.xtiming.ql5)
++ v(xdut.xtiming.ql6) v(xdut.xtiming.ql7) v(xdut.xtiming.ql8) v(xdut.xtiming.ql9)
++ v(xdut.xtiming.ql10) v(xdut.xtiming.ql11) v(xdut.xtiming.ql12) v(xdut.xtiming.ql13)
++ v(xdut.xtiming.ql14) v(xdut.xtiming.ql15) v(xdut.xtiming.ql16) v(xdut.xtiming.ql17)
++ v(xdut.xtiming.ql18) v(xdut.xtiming.ql19) v(xdut.xtiming.ql20) v(xdut.xtiming.ql21)
++ v(xdut.xtiming.ql22) v(xdut.xtiming.ql23) v(xdut.xtiming.ql24)
 tran 10p 130n 0 100p
 rusage time
 
@@ -67,10 +70,13 @@ echo "window_to_ns = $&to_ns"
 echo "power_analog_mw = $&power_analog"
 
 * logic inputs as the boundary cells drive them
-wrdata logic_inputs.txt v(xdut.clkl) v(xdut.rstl) v(xdut.convl) v(xdut.syncl)
-+ v(xdut.ql0) v(xdut.ql1) v(xdut.ql2) v(xdut.ql3) v(xdut.ql4) v(xdut.ql5) v(xdut.ql6)
-+ v(xdut.ql7) v(xdut.ql8) v(xdut.ql9) v(xdut.ql10) v(xdut.ql11) v(xdut.ql12) v(xdut.ql13)
-+ v(xdut.ql14) v(xdut.ql15) v(xdut.ql16) v(xdut.ql17) v(xdut.ql18) v(xdut.ql19) v(xdut.ql20)
-+ v(xdut.ql21) v(xdut.ql22) v(xdut.ql23) v(xdut.ql24)
+wrdata logic_inputs.txt v(xdut.xtiming.clkl) v(xdut.xtiming.rstl) v(xdut.xtiming.convl)
++ v(xdut.xtiming.syncl) v(xdut.xtiming.ql0) v(xdut.xtiming.ql1) v(xdut.xtiming.ql2)
++ v(xdut.xtiming.ql3) v(xdut.xtiming.ql4) v(xdut.xtiming.ql5) v(xdut.xtiming.ql6)
++ v(xdut.xtiming.ql7) v(xdut.xtiming.ql8) v(xdut.xtiming.ql9) v(xdut.xtiming.ql10)
++ v(xdut.xtiming.ql11) v(xdut.xtiming.ql12) v(xdut.xtiming.ql13) v(xdut.xtiming.ql14)
++ v(xdut.xtiming.ql15) v(xdut.xtiming.ql16) v(xdut.xtiming.ql17) v(xdut.xtiming.ql18)
++ v(xdut.xtiming.ql19) v(xdut.xtiming.ql20) v(xdut.xtiming.ql21) v(xdut.xtiming.ql22)
++ v(xdut.xtiming.ql23) v(xdut.xtiming.ql24)
 .endc
 .end

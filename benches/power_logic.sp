@@ -27,7 +27,7 @@ VLOAD  vload     0   {vdd}
 LOGIC_INPUTS
 
 * ------------------------------------------------------------------------------
-* Controller and the loads of lacramp.sp
+* Controller and the loads of lacramp_timing.sp
 * ------------------------------------------------------------------------------
 Xctrl  clkl rstl convl syncl
 + ql0 ql1 ql2 ql3 ql4 ql5 ql6 ql7 ql8 ql9 ql10 ql11 ql12 ql13 ql14 ql15 ql16 ql17 ql18 ql19 ql20 ql21 ql22 ql23 ql24

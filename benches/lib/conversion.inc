@@ -81,7 +81,7 @@ end
 let tlast = ttrip
 foreach node p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14
   let tnode = -1
-  meas tran tnode when v(xdut.xtdc.$node)=$&half cross=LAST from=$&ttrip to=$&tstop
+  meas tran tnode when v(xdut.xtiming.xtdc.$node)=$&half cross=LAST from=$&ttrip to=$&tstop
   if tnode gt tlast
     let tlast = tnode
   end
