@@ -1,205 +1,239 @@
-lacramp edge bench: trips aimed at the synchroniser's decision point and near a clock edge
+lacramp edge bench: trips aimed at the synchroniser's decision point and at a clock edge
 * ==============================================================================
-* edge.sp   Whole converter, trips aimed at the decision point
+* edge.sp   Comparator, TDC and controller on a timed ramp
 * ==============================================================================
 * benches/edge.py runs benches/edge_probe.sp first and writes what it finds
-* below: the decision point in seconds from the clock edge (DECISION_POINT),
-* the input whose trip lies 20 ps before it (FIRST_INPUT) and the slope from
-* input to trip time in V/s (INPUT_SLOPE).
+* below: the decision point in seconds from the clock edge (DECISION_POINT)
+* and the comparator's delay from the source's threshold crossing to the
+* trip, from rest (REST_DELAY) and 12 periods after another trip
+* (REPEAT_DELAY).
 
-.include $ROOT/benches/lib/harness.sp
+.include $ROOT/spice/lacramp_tdc.sp
+.include $ROOT/spice/lacramp_timing.sp
 .include $ROOT/spice/lacramp_ctrl_cosim.sp
+.include $ROOT/benches/lib/sources.sp
+.include $ROOT/benches/lib/front.sp
 .model lacramp_ctrl_vvp d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/lacramp_ctrl_cosim.vvp"]
 
 * ------------------------------------------------------------------------------
-* Input
+* Converter on a driven hold node
 * ------------------------------------------------------------------------------
-* Each conversion's input is set by the control script while the previous
-* conversion's switch is open, so that its trip falls at an aimed time near
-* edge 3 after its own edge 0: 20 ps either side of the decision point, then
-* 50 ps either side of the clock edge itself. The same input
-* gives trips some 10 ps apart from one conversion to the next at typical
-* and up to 40 ps at the slow corner, with the history of the sink's filtered
-* bias, so an input only aims a trip, and
-* every figure is taken from the trip times measured. Each aim starts from
-* the last conversion's input and trip with the probe's slope. Where no trip
-* that edge 3 took lies within 10 ps of one that it did not, up to six more
-* conversions aim at the middle of the closest such pair.
-VINS   vin_src  0   pwl(0 FIRST_INPUT 1 FIRST_INPUT)
-RIN    vin_src  vin      500
+* The switch and the sink are left out, and their gates stay on the logic
+* outputs as loads.
+.subckt edge_converter HOLD VTH IBIAS CLK RST_N CONV
++ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10
++ DFRAC0 DFRAC1 DFRAC2 VALID ERR VDD VSS
+Xfront   HOLD VTH IBIAS TRIP VDD VSS  edge_front
+Xtiming  CLK RST_N CONV TRIP TRK TRK_N RAMP RAMP_N
++        DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10
++        DFRAC0 DFRAC1 DFRAC2 VALID ERR VDD VSS  lacramp_timing
+Cg_trk    TRK     VSS  190f   $ switch gates XSN and XDP
+Cg_trkn   TRK_N   VSS  210f   $ switch gates XSP and XDN
+Cg_ramp   RAMP    VSS  10f    $ steering gates of the sink
+Cg_rampn  RAMP_N  VSS  10f    $ steering gates of the sink
+.ends edge_converter
+
+* The control script writes the ramp of each conversion.
+VHOLDS hold_src 0   pwl(0 0.3825 1 0.3825)
+RHOLD  hold_src hold     500
+
+XDUT hold vth ibias clk rst_n conv
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10
++ dfrac0 dfrac1 dfrac2 valid err vdd 0  edge_converter
+
+.include $ROOT/benches/lib/loads.sp
 
 .control
 set num_threads=1
-.include $ROOT/benches/lib/save.inc
-save v(xdut.xtiming.sync)
+save v(vdd) v(hold_src) v(valid) v(err) v(dfrac0) v(dfrac1) v(dfrac2)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(xdut.trip) v(xdut.ramp) v(xdut.trk) v(xdut.xtiming.sync)
++ v(xdut.xtiming.xtdc.p0) v(xdut.xtiming.xtdc.p1) v(xdut.xtiming.xtdc.p2)
++ v(xdut.xtiming.xtdc.p3) v(xdut.xtiming.xtdc.p4) v(xdut.xtiming.xtdc.p5)
++ v(xdut.xtiming.xtdc.p6) v(xdut.xtiming.xtdc.p7) v(xdut.xtiming.xtdc.p8)
++ v(xdut.xtiming.xtdc.p9) v(xdut.xtiming.xtdc.p10) v(xdut.xtiming.xtdc.p11)
++ v(xdut.xtiming.xtdc.p12) v(xdut.xtiming.xtdc.p13) v(xdut.xtiming.xtdc.p14)
+
+* ------------------------------------------------------------------------------
+* Ramp and aims
+* ------------------------------------------------------------------------------
+* Each conversion's ramp holds 0.3825 V, falls at 3.25 V/us through 0.35 V
+* 10 ns after it starts, stops 10 ns after that and rises back 4 periods
+* after the crossing, as in the probe. Each trip is
+* aimed at edge 1 after its conversion's edge 0, the earliest edge that
+* RAMP lets take it, so kf is 2 or 3 and a cycle 11 or 12 periods.
+*
+* The comparator's delay follows its own trips over the last 100 ns or so,
+* through VBP, and shifts by some 4 ps with one period more or less between
+* two trips. Every trip therefore lies 12 periods after the one
+* before, and a conversion that follows an 11-period cycle aims at edge 2.
+* The first trip is aimed with the probe's delay from rest, the second with
+* its delay 12 periods after another trip, and each later one with the delay
+* of the trip before it.
+*
+* The first two trips lie 50 ps either side of their edge. The third lies
+* 1.25 ps after the probe's decision point, and the fourth 2.5 ps later than
+* the third if its edge took the third and 2.5 ps earlier if it missed it.
+* Up to two more step on by 2.5 ps where the trips near the decision all
+* fell on one side of it.
 let period = 5.7693e-9
 let tfirst = 2e-9
-let target = 3
-let step = period / 2
+let lead = 10e-9
+let tail = 10e-9
+let back = 4 * period
+let slope = 3.25e6
+let v_top = 0.35 + slope * lead
+let v_bottom = 0.35 - slope * tail
 let x_point = DECISION_POINT
-let slope = INPUT_SLOPE
-let extra_most = 6
-let most = 10
+let delay = REST_DELAY
+let repeat_delay = REPEAT_DELAY
+let spacing = 2.5e-12
+let window = 5e-12
+let most = 6
 
-* aimed trips from the decision point (0, 1) or from the clock edge (2, 3);
-* the first is aimed by the probe's input
-let offset = vector(4)
-let offset[0] = -20e-12
-let offset[1] = 20e-12
-let offset[2] = -50e-12
-let offset[3] = 50e-12
+let aim = vector(most)
+let target = vector(most)
+let xtrip = vector(most)
+let made = vector(most)
+let edge0 = vector(most)
+let aim[0] = -50e-12
+let aim[1] = 50e-12
+let aim[2] = x_point + spacing / 2
+let target[0] = 1
+let edge0[0] = tfirst + 9 * period
+let total = 0
+let aiming = 1
+let have_pair = 0
+let t_cross = edge0[0] + target[0] * period + aim[0] - delay
+let t_start = t_cross - lead
+let t_end = t_cross + tail
+let t_back = t_cross + back
+let t_top = t_back + 1e-9
+alter @vholds[pwl] = [ 0 $&v_top $&t_start $&v_top $&t_end $&v_bottom $&t_back $&v_bottom $&t_top $&v_top ]
 
 * ------------------------------------------------------------------------------
 * Conversion by conversion
 * ------------------------------------------------------------------------------
-* SYNC rises half a period and a clock-to-output delay after the edge that
-* decides, and stays high to kf + 1. A poll every half period sees it rise
-* early enough to step the input before the switch closes. An edge-3 decision
-* ("made") gives SYNC between edges 3 and 4.
-* aiming is cleared when the last conversion is running
-let vin = vector(most)
-let made = vector(most)
-let xtrip = vector(most)
-let vin[0] = FIRST_INPUT
-let vnow = FIRST_INPUT
-let aiming = 1
-let placed = 1
-let extra = 0
-let x_next = 0
-let vnext = FIRST_INPUT
-let pair_apart = 1
-let pair_made = 0
-let pair_missed = 0
-let near_made = -1
-let near_missed = 1
-stop when time gt 1n
-* Steps of at most 200 ps, as in the full-scale bench (lacramp design notes,
-* section 4.14).
-tran 10p 2u 0 200p
+* The run stops 1.75 periods after the edge that the trip is aimed at, when
+* SYNC has risen half a period after whichever edge took it, and the next
+* ramp is written from what that conversion did.
+let tstop = edge0[0] + (target[0] + 1.75) * period
+set tstopv = "$&tstop"
+stop when time gt $tstopv
+tran 10p 2u 0 100p
 let half = vdd[length(vdd) - 1] / 2
-let trace = v(xdut.xtiming.sync)
-let was_high = trace[length(trace) - 1] gt half
-let polls = 0
 let c = 0
 while aiming
-.include $ROOT/benches/lib/advance.inc
-  let polls = polls + 1
-  if polls gt 600
-    echo "error: conversion $&c did not synchronise"
+  let nth = c + 1
+  let tnow = time[length(time) - 1]
+  let ttrk = -1
+  meas tran ttrk when v(xdut.trk)=$&half fall=$&nth
+  if ttrk lt 0
+    echo "error: conversion $&nth has no edge 0"
     quit 1
   end
-  let trace = v(xdut.xtiming.sync)
-  let is_high = trace[length(trace) - 1] gt half
-  let rising = is_high gt was_high
-  let was_high = is_high
-  if rising
-    let nth = c + 1
-    let tnow = time[length(time) - 1]
-    let ttrk = -1
-    meas tran ttrk when v(xdut.trk)=$&half fall=$&nth
-    let ttrip = -1
-    meas tran ttrip when v(xdut.trip)=$&half rise=$&nth
-    let tsync = -1
-    meas tran tsync when v(xdut.xtiming.sync)=$&half rise=$&nth
-    if ttrk lt 0 or ttrip lt 0 or tsync lt 0
-      echo "error: conversion $&nth has no edge 0, trip or SYNC"
-      quit 1
-    end
-    let tedge0 = tfirst + floor((ttrk - tfirst) / period) * period
-    let made[c] = floor((tsync - tedge0) / period) eq target
-    let xtrip[c] = ttrip - (tedge0 + target * period)
-
-    * the closest pair across the decision so far, and the latest trip
-    * that made edge 3 and the earliest that did not, near the decision
-    let pair_apart = 1
-    let near_made = -1
-    let near_missed = 1
-    let i = 0
-    while i le c
-      if abs(xtrip[i] - x_point) lt 300e-12
-        if made[i] and (xtrip[i] gt near_made)
-          let near_made = xtrip[i]
-        end
-        if (made[i] eq 0) and (xtrip[i] lt near_missed)
-          let near_missed = xtrip[i]
-        end
-      end
-      let j = 0
-      while j le c
-        if made[i] and (made[j] eq 0)
-          let apart = abs(xtrip[j] - xtrip[i])
-          if apart lt pair_apart
-            let pair_apart = apart
-            let pair_made = xtrip[i]
-            let pair_missed = xtrip[j]
-          end
-        end
-        let j = j + 1
-      end
-      let i = i + 1
-    end
-
-    * next aim: the rest of the four offsets, then the middle of the
-    * closest pair, or 40 ps beyond the trips near the decision where
-    * they all fell on one side of it
-    if placed lt 4
-      if placed lt 2
-        let x_next = x_point + offset[placed]
-      else
-        let x_next = offset[placed]
-      end
-      let placed = placed + 1
-    else
-      if (pair_apart le 10e-12) or (extra ge extra_most)
-        let aiming = 0
-      else
-        if near_made lt -0.5
-          let x_next = near_missed - 40e-12
-        else
-          if near_missed gt 0.5
-            let x_next = near_made + 40e-12
-          else
-            let x_next = (pair_made + pair_missed) / 2
-          end
-        end
-        let extra = extra + 1
-      end
-    end
-    if c ge most - 1 and aiming
-      echo "error: the aims did not end within $&most conversions"
-      quit 1
-    end
-    if aiming
-      let vnext = vin[c] + slope * (x_next - xtrip[c])
-      let vin[c + 1] = vnext
-      let t_step = tnow + 0.2e-9
-      let t_stepb = t_step + 1e-9
-      alter @vins[pwl] = [ 0 $&vnow $&t_step $&vnow $&t_stepb $&vnext ]
-      let vnow = vnext
-    end
-    let c = c + 1
+  let tedge0 = tfirst + floor((ttrk - tfirst) / period) * period
+  if abs(tedge0 - edge0[c]) gt period / 2
+    echo "error: edge 0 of conversion $&nth is not where its ramp was aimed"
+    quit 1
   end
-end
-let total = c
+  let ttrip = -1
+  meas tran ttrip when v(xdut.trip)=$&half rise=1 from=$&tedge0
+  let tsync = -1
+  meas tran tsync when v(xdut.xtiming.sync)=$&half rise=1 from=$&tedge0
+  if ttrip lt 0 or tsync lt 0
+    echo "error: conversion $&nth has no trip or no SYNC by $&tnow s"
+    quit 1
+  end
+  let edge = target[c]
+  let taken = floor((tsync - tedge0) / period)
+  if taken lt edge or taken gt edge + 1
+    echo "error: SYNC of conversion $&nth rose outside the two periods after edge $&edge"
+    quit 1
+  end
+  let made[c] = taken eq edge
+  let xtrip[c] = ttrip - (tedge0 + edge * period)
+  let delay = ttrip - t_cross
+  if c eq 0
+    let delay = repeat_delay
+  end
+  let kf = edge + 2 - made[c]
+  let total = nth
 
-* last conversion through its strobe, which comes at most three periods
-* after SYNC is seen
-let step = 5 * period
+  * pairs across the decision, and the side to step to
+  let have_pair = 0
+  let later = 0
+  let earlier = 0
+  let i = 2
+  while i le c
+    if made[i]
+      let later = later + 1
+    else
+      let earlier = earlier + 1
+    end
+    let j = 2
+    while j le c
+      if made[i] and (made[j] eq 0) and (abs(xtrip[j] - xtrip[i]) le window)
+        let have_pair = 1
+      end
+      let j = j + 1
+    end
+    let i = i + 1
+  end
+
+  * next aim
+  let aiming = 0
+  if c lt 2
+    let aiming = 1
+  end
+  if (c ge 2) and (have_pair eq 0) and (c lt most - 1)
+    let aiming = 1
+    if later gt earlier
+      let aim[c + 1] = aim[c] + spacing
+    else
+      let aim[c + 1] = aim[c] - spacing
+    end
+  end
+  if (c ge 2) and (have_pair eq 0) and (c ge most - 1)
+    echo "error: no trips within 5 ps of each other on either side of the decision after $&most conversions"
+    quit 1
+  end
+
+  if aiming
+    if t_end gt tnow
+      echo "error: the ramp of conversion $&nth had not ended by $&tnow s"
+      quit 1
+    end
+    let target[c + 1] = edge + 3 - kf
+    let edge0[c + 1] = tedge0 + (kf + 9) * period
+    let t_back_now = t_back
+    let t_top_now = t_top
+    let t_cross = edge0[c + 1] + target[c + 1] * period + aim[c + 1] - delay
+    let t_start = t_cross - lead
+    let t_end = t_cross + tail
+    let t_back = t_cross + back
+    let t_top = t_back + 1e-9
+    alter @vholds[pwl] = [ 0 $&v_bottom $&t_back_now $&v_bottom $&t_top_now $&v_top $&t_start $&v_top $&t_end $&v_bottom $&t_back $&v_bottom $&t_top $&v_top ]
+    let step = edge0[c + 1] + (target[c + 1] + 1.75) * period - tnow
+  else
+    let step = tedge0 + (kf + 3.8) * period - tnow
+  end
 .include $ROOT/benches/lib/advance.inc
-rusage time
+  let c = c + 1
+end
+rusage all
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-* Every conversion near edge 3 counts. The decision point lies between the
-* latest trip that made edge 3 and the earliest that did not (the two overlap
-* by the scatter of the decision itself). The code step compares each trip
-* that made the edge with each that did not, within 10 ps of it, after taking
-* out the code that the time between them is worth, 32 LSB a period. Where
-* the scatter of the trips leaves no such pair after the extra aims, the
-* pairs within 25 ps count instead, and the window used is printed. A pair
-* within 25 ps must exist.
+* Trip times count from the edge that each trip is aimed at. The decision
+* point lies between the latest trip that its edge took and the earliest
+* that its edge missed. The code step compares each trip that its edge took
+* with each that its edge missed within 5 ps of it, after taking out the
+* code that the time between them is worth from their own edges 0, 32 LSB
+* a period. The same difference between the two trips either side of the
+* clock edge is printed as well.
 let tend = time[length(time) - 1]
 let codes = vector(total)
 let worst_ring = 0
@@ -208,72 +242,65 @@ while c lt total
   let nth = c + 1
 .include $ROOT/benches/lib/conversion.inc
   let codes[c] = code
+  let aim_ps = aim[c] * 1e12
   let x_ps = xtrip[c] * 1e12
   let made_c = made[c]
-  echo "conversion $&nth: trip $&x_ps ps from edge 3, made $&made_c, dout $&dout, dfrac $&dfrac, err $&errbit, ring $&ring periods"
+  let edge = target[c]
+  echo "conversion $&nth: edge $&edge, aim $&aim_ps ps, trip $&x_ps ps, made $&made_c, dout $&dout, dfrac $&dfrac, err $&errbit, ring $&ring periods"
   if ring gt worst_ring
     let worst_ring = ring
   end
   let c = c + 1
 end
+
 let latest_made = -1
 let earliest_missed = 1
-let step_2 = -1
-let step_25 = -1
+let code_step = -1
+let closest = 1
 let i = 0
 while i lt total
-  let made_i = made[i]
-  let x_i = xtrip[i]
-  let code_i = codes[i]
-  if made_i eq 1
-    if x_i gt latest_made
-      let latest_made = x_i
-    end
-  else
-    if x_i lt earliest_missed
-      let earliest_missed = x_i
-    end
+  if made[i] and (xtrip[i] gt latest_made)
+    let latest_made = xtrip[i]
+  end
+  if (made[i] eq 0) and (xtrip[i] lt earliest_missed)
+    let earliest_missed = xtrip[i]
   end
   let j = 0
   while j lt total
-    let made_j = made[j]
-    let x_j = xtrip[j]
-    let code_j = codes[j]
-    if (made_i eq 1) and (made_j eq 0)
-      let apart = x_j - x_i
-      let jump = abs(code_j - code_i - 32 * apart / period)
-      if (abs(apart) le 10e-12) and (jump gt step_2)
-        let step_2 = jump
-      end
-      if (abs(apart) le 25e-12) and (jump gt step_25)
-        let step_25 = jump
+    if made[i] and (made[j] eq 0)
+      let apart = xtrip[j] - xtrip[i]
+      if abs(apart) le window
+        let between = xtrip[j] - xtrip[i] + (target[j] - target[i]) * period
+        let jump = abs(codes[j] - codes[i] - 32 * between / period)
+        if jump gt code_step
+          let code_step = jump
+        end
+        if abs(apart) lt closest
+          let closest = abs(apart)
+        end
       end
     end
     let j = j + 1
   end
   let i = i + 1
 end
-if (latest_made lt -0.5) or (earliest_missed gt 0.5)
-  echo "error: no conversion on one side of the decision at edge 3"
+if (latest_made lt -0.5) or (earliest_missed gt 0.5) or (code_step lt 0)
+  echo "error: no trips within 5 ps of each other on either side of the decision"
   quit 1
 end
-let window_used = 10
-if step_2 lt 0
-  let step_2 = step_25
-  let window_used = 25
-end
-if step_2 lt 0
-  echo "error: no trips within 25 ps of each other either side of the decision"
-  quit 1
-end
+let between = xtrip[1] - xtrip[0] + (target[1] - target[0]) * period
+let edge_step = abs(codes[1] - codes[0] - 32 * between / period)
 let decision_ps = (latest_made + earliest_missed) / 2 * 1e12
-let window_ps = (latest_made - earliest_missed) * 1e12
+let overlap_ps = (latest_made - earliest_missed) * 1e12
+let pair_ps = closest * 1e12
+let delay_ns = delay * 1e9
 echo "conversions = $&total"
+echo "comparator_delay_ns = $&delay_ns"
 echo "decision_ps = $&decision_ps"
-echo "decision_overlap_ps = $&window_ps"
-echo "code_step_25ps_lsb = $&step_25"
-echo "code_step_window_ps = $&window_used"
-echo "code_step_lsb = $&step_2"
+echo "decision_overlap_ps = $&overlap_ps"
+echo "pair_apart_ps = $&pair_ps"
+echo "edge_code_step_lsb = $&edge_step"
+echo "code_step_lsb = $&code_step"
 echo "ring_periods = $&worst_ring"
 .endc
 .end

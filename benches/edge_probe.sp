@@ -1,201 +1,205 @@
-lacramp edge probe: synchroniser decision point and the input that reaches it
+lacramp edge probe: synchroniser decision point on a timed ramp
 * ==============================================================================
-* edge_probe.sp   Decision point on the front end and TDC control
+* edge_probe.sp   Decision point on the TDC control block
 * ==============================================================================
-* The front end converts one input from its operating point: the four
-* controller outputs switch at edge 0 as the co-simulated controller drives
-* them, through the output cells of the top level, and TRIP reaches the KEY
-* latch, synchroniser and clock gate, which see the loads that the TDC gives
-* them: ring stage 0 and the counter clear buffer on KEY, the SYNC input of
-* the logic and the clock through the same two buffers. Stage 0 stands alone,
-* as the same cell with its ring input high, because the running ring would
-* only slow the search. Each run looks for SYNC before edge 4, which is there
-* only if edge 3 took the trip, and the input is searched until the trips on
-* either side of the decision lie within 2 ps, a fifth of the scatter of the
-* whole converter's trips.
+* The comparator trips on the same timed ramp as in benches/edge.sp, and TRIP
+* reaches the KEY latch, synchroniser and clock gate with the loads that the
+* TDC and the logic give them: ring stages 0 and 1 and the counter clear
+* buffer on KEY, and the clock through the top level's input buffers. The ring stands open after stage 1, with its input
+* held high, because the running ring would only slow the search. RAMP and
+* CLR_N rise before the first clock edge, so every edge can take the trip.
 
-.include $ROOT/spice/lacramp_core.sp
+.include $ROOT/benches/lib/sources.sp
+.include $ROOT/benches/lib/front.sp
 
-.param period  = 5.7693n
-.param tfirst  = 2n
-.param level   = 0.385
-.param t_edge0 = 7.85n
-
-* ------------------------------------------------------------------------------
-* Supply, clock and references, as in the harness
-* ------------------------------------------------------------------------------
-VDD    vdd      0   {vdd}
-VCKS   clk_src  0   pulse(0 {vdd} {tfirst-50p} 100p 100p {period/2-100p} {period})
-RCK    clk_src  clk      50
-Xclk_buf clki   clk      vdd 0  sg13g2_buf_4
-Xin_clk  clkl   clki     vdd 0  sg13g2_buf_8
-Cw_clk   clki   0        20f
-VTHS   vth_src  0        0.35
-RTH    vth_src  vth      1k
-CTH    vth      0        2p
-IBS    vdd      ibias    6.5u
-RIB    vdd      ibias    20Meg
-CIB    ibias    0        0.5p
-VINS   vin_src  0        {level}
-RIN    vin_src  vin      500
+.param ramp_start  = 4n
+.param second      = 1u
+.param clear_start = 1u
+.param lead        = 10n
+.param tail        = 10n
+.param back        = {4*period}
+.param slope       = 3.25e6
+.param v_top       = {0.35+slope*lead}
+.param v_bottom    = {0.35-slope*tail}
 
 * ------------------------------------------------------------------------------
-* Controller outputs at edge 0
+* Timed ramp on HOLD
 * ------------------------------------------------------------------------------
-* t_edge0 is where the logic clock crosses mid-supply at edge 0 (edge 1 of
-* the run), as the control script measures it; the co-simulation bridges
-* give 60 ps edges from there.
-VTRKL  trkl     0   pwl(0 {vdd} {t_edge0} {vdd} {t_edge0+60p} 0)
-VTRKNL trk_nl   0   pwl(0 0 {t_edge0} 0 {t_edge0+60p} {vdd})
-VRAMPL rampl    0   pwl(0 0 {t_edge0} 0 {t_edge0+60p} {vdd})
-VCLRL  clr_nl   0   pwl(0 0 {t_edge0} 0 {t_edge0+60p} {vdd})
-Xout_trk   trk    trkl   vdd 0  sg13g2_buf_4
-Xout_trkn  trk_n  trk_nl vdd 0  sg13g2_buf_4
-Xout_ramp  rampb  rampl  vdd 0  sg13g2_dlygate4sd3_1
-Xout_rampn ramp_n rampb  vdd 0  sg13g2_inv_2
-Xout_rampp ramp   ramp_n vdd 0  sg13g2_inv_2
-Xout_clr   clr_n  clr_nl vdd 0  sg13g2_buf_2
-Cw_ramp    ramp   0   20f
-Cw_trk     trk    0   10f
-Cw_trkn    trk_n  0   10f
-Cw_clr     clr_n  0   20f
+* A second ramp, 12 periods after the first, runs in trial 0 alone.
+VHOLDS hold_src 0   pwl(0 {v_top} {ramp_start} {v_top} {ramp_start+lead+tail} {v_bottom}
++                       {ramp_start+lead+back} {v_bottom} {ramp_start+lead+back+1n} {v_top}
++                       {second} {v_top} {second+lead+tail} {v_bottom})
+RHOLD  hold_src hold     500
+Xfront hold vth ibias trip vdd 0  edge_front
 
 * ------------------------------------------------------------------------------
-* Front end, TDC control and its loads
+* TDC control and its loads
 * ------------------------------------------------------------------------------
-Xcore   vin vth ibias trk trk_n ramp ramp_n trip vdd 0  lacramp_core
-Xctl    clki trip ramp clr_n key ck sync vdd 0          lacramp_tdcctl
-Xstage0 p0      p14     key vdd 0  sg13g2_nand2_2  $ ring stage 0, as in lacramp_ring
-Xp14    p14     vdd     vdd 0  sg13g2_buf_1     $ holds the ring input high
-Xclear  clear_n key     vdd 0  sg13g2_buf_2     $ counter clear, as in the TDC
-Xin_sync syncl  sync    vdd 0  sg13g2_buf_1     $ logic input, as at the top level
-Cw_p0    p0       0  3f
-Cw_key   key      0  8f
-Cw_ck    ck       0  25f
-Cw_clear clear_n  0  8f
-Cw_sync  sync     0  10f
+VRAMPS ramp_src 0   pwl(0 0 0.5n 0 0.56n {vdd})
+RRAMP  ramp_src ramp     1k
+VCLRS  clr_src  0   pwl(0 0 0.5n 0 0.56n {vdd} {clear_start} {vdd} {clear_start+60p} 0
++                       {clear_start+period} 0 {clear_start+period+60p} {vdd})
+RCLR   clr_src  clr_n    1k
+Xclock clk      clki     clkl vdd 0  lacramp_clock
+Xctl   clki trip ramp clr_n key ck sync vdd 0  lacramp_tdcctl
+
+Xstage0  p0       p14  key  vdd 0  sg13g2_nand2_2   $ ring stages 0 and 1, as in lacramp_ring
+Xstage1  p1       p0   vdd  vdd 0  sg13g2_nand2_2
+Xp14     p14      vdd  vdd 0       sg13g2_buf_1     $ holds the ring input high
+Xclear   clear_n  key  vdd 0       sg13g2_buf_2     $ counter clear, as in lacramp_tdc
+Cw_p0    p0       0    6f     $ capture bit and wire
+Cw_p1    p1       0    6f
+Cw_key   key      0    8f
+Cw_ck    ck       0    25f
+Cw_clear clear_n  0    8f
+Cw_sync  sync     0    12f    $ wire and the logic's SYNC input
 
 .control
 set num_threads=1
-save v(vdd) v(clkl) v(trip) v(sync)
-let period = 5.7693e-9
-let tfirst = 2e-9
-let edge3 = tfirst + 4 * period
-let edge4 = edge3 + period
-let tend = edge4 + 0.2e-9
+save v(vdd) v(hold_src) v(trip) v(sync)
 
 * ------------------------------------------------------------------------------
 * Trials
 * ------------------------------------------------------------------------------
-* Trial 0 measures the clock at edge 0 and the trip of a first input. Trials
-* 1 and 2 aim at 700 ps before and 100 ps after edge 3 with the nominal
-* ramp, which brackets the decision at every corner, and give the slope from
-* input to trip time; the bracket is then halved. Every vector that outlives
-* a run is made here, before the first one, because a vector first made
-* after a run belongs to that run's plot.
+* Edge 3 of the run takes or misses each trip, and SYNC is read at edge 3
+* plus three quarters of a period, half a period after the falling edge that
+* passes the decision on. Trials 1 and 2 aim 700 ps before and 100 ps after
+* edge 3, which brackets the decision at every corner, and the bracket of
+* measured trip times is then halved down to 1 ps. Each trial is aimed with
+* the delay of the one before, because a trip lands up to 1 ps from its aim.
+*
+* The comparator's delay from the source's threshold crossing to the trip
+* depends on its own trips over the last 100 ns or so, through VBP.
+* Trial 0 therefore runs a second ramp 12 periods after the first, with KEY
+* cleared in between, and gives the delay from rest and the delay one
+* conversion after another, as the edge bench spaces its trips. Every vector
+* that outlives a run is made here, because one first made after a run
+* belongs to that run's plot.
+let period = 5.7693e-9
+let tfirst = 2e-9
+let lead = 10e-9
+let back = 4 * period
+let pitch = 12 * period
+let edge = tfirst + 3 * period
+let tread = edge + 0.75 * period
+let tend = tread + 0.1e-9
+let most = 16
+let delay = 5.5e-9
+let rest_delay = 0
+let repeat_delay = 0
+let aim = -300e-12
+let start = 0
+let second = 1e-6
+let clear_start = 1e-6
 let trials = 0
-let most = 18
 let searching = 1
-let v_now = 0.385
-let t_edge0 = 7.85e-9
-let slope = 3.25e-3 / 1e-9
-let x_made = 1
-let x_missed = -1
-let v_made = 0
-let v_missed = 0
+let x_made = -1
+let x_missed = 1
 let have_made = 0
 let have_missed = 0
-let v_early = 0
-let v_late = 0
-let x_early = 0
-let x_late = 0
 let x = 0
 let made = 0
 while searching
-  alterparam level = $&v_now
-  alterparam t_edge0 = $&t_edge0
+  let start = edge + aim - delay - lead
+  let tlast = tend
+  if trials eq 0
+    let second = start + pitch
+    let clear_start = start + lead + back
+    let tlast = second + lead + delay + 1e-9
+  else
+    let second = 1e-6
+    let clear_start = 1e-6
+  end
+  alterparam ramp_start = $&start
+  alterparam second = $&second
+  alterparam clear_start = $&clear_start
   reset
-  tran 10p $&tend 0 100p
+  tran 10p $&tlast 0 100p
   let half = v(vdd)[0] / 2
-  let tclk = -1
-  meas tran tclk when v(clkl)=$&half rise=2
+  let tcross = -1
+  meas tran tcross when v(hold_src)=0.35 fall=1
   let ttrip = -1
   meas tran ttrip when v(trip)=$&half rise=1
+  let before = -9
+  meas tran before find v(sync) at=$&edge
   let level = -9
-  meas tran level find v(sync) at=$&edge4
-  if tclk lt 0 or ttrip lt 0 or level lt -1
-    echo "error: no clock edge, trip or SYNC level in trial $&trials"
+  meas tran level find v(sync) at=$&tread
+  if tcross lt 0 or ttrip lt 0 or before lt -1 or level lt -1
+    echo "error: no threshold crossing, trip or SYNC level in trial $&trials"
     quit 1
   end
-  if trials eq 0
-    let t_edge0 = tclk + 1e-12
+  if before gt half
+    echo "error: SYNC rose before edge 3 in trial $&trials"
+    quit 1
   end
-  let x = ttrip - edge3
+  let x = ttrip - edge
   let made = level gt half
   let x_ps = x * 1e12
-  echo "trial $&trials: input $&v_now V, trip $&x_ps ps from edge 3, made $&made"
-
-  * edge 0 is taken from trial 0, which is run again with it
-  if trials gt 0
-    if made
-      let have_made = 1
-      if x gt x_made or x_made gt 0.5
-        let x_made = x
-        let v_made = v_now
-      end
-    else
-      let have_missed = 1
-      if x lt x_missed or x_missed lt -0.5
-        let x_missed = x
-        let v_missed = v_now
-      end
+  let aim_ps = aim * 1e12
+  echo "trial $&trials: aim $&aim_ps ps, trip $&x_ps ps from edge 3, made $&made"
+  let delay = ttrip - tcross
+  if trials eq 0
+    let tcross_next = -1
+    meas tran tcross_next when v(hold_src)=0.35 fall=2
+    let ttrip_next = -1
+    meas tran ttrip_next when v(trip)=$&half rise=2
+    if tcross_next lt 0 or ttrip_next lt 0
+      echo "error: no second threshold crossing or trip in trial 0"
+      quit 1
+    end
+    let rest_delay = delay
+    let repeat_delay = ttrip_next - tcross_next
+  end
+  if made
+    let have_made = 1
+    if x gt x_made
+      let x_made = x
+    end
+  else
+    let have_missed = 1
+    if x lt x_missed
+      let x_missed = x
     end
   end
-  if trials eq 2
-    let v_early = v_now
-    let x_early = x
-  end
-  if trials eq 3
-    let v_late = v_now
-    let x_late = x
-    let slope = (v_late - v_early) / (x_late - x_early)
-  end
   let trials = trials + 1
-  if trials ge most
-    echo "error: the decision point was not found within $&most trials"
-    quit 1
-  end
 
-  * next input
+  * next aim
   if trials eq 1
-    let v_now = v_now
+    let aim = -700e-12
   end
   if trials eq 2
-    let v_now = v_now + slope * (-700e-12 - x)
+    let aim = 100e-12
   end
-  if trials eq 3
-    let v_now = v_now + slope * (100e-12 - x)
-  end
-  if trials gt 3
+  if trials ge 3
     if have_made eq 0 or have_missed eq 0
       echo "error: trips 700 ps before and 100 ps after edge 3 fell on one side of the decision"
       quit 1
     end
-    if (x_missed - x_made) lt 2e-12
+    if x_made ge x_missed
+      echo "error: a trip that edge 3 took lies after one that it missed"
+      quit 1
+    end
+    if (x_missed - x_made) le 1e-12
       let searching = 0
     else
-      let v_now = (v_made + v_missed) / 2
+      let aim = (x_made + x_missed) / 2
     end
+  end
+  if searching and (trials ge most)
+    echo "error: the decision point was not found within $&most trials"
+    quit 1
   end
 end
 
-let decision = (x_made + x_missed) / 2
-let vin_decision = v_made + (v_missed - v_made) * (decision - x_made) / (x_missed - x_made)
-let decision_ps = decision * 1e12
-let slope_mv_per_ns = slope * 1e3 * 1e-9
+let decision_ps = (x_made + x_missed) / 2 * 1e12
+let bracket_ps = (x_missed - x_made) * 1e12
+let delay_ns = rest_delay * 1e9
+let repeat_ns = repeat_delay * 1e9
 echo "probe_trials = $&trials"
-echo "probe_slope_mv_per_ns = $&slope_mv_per_ns"
-echo "vin_decision = $&vin_decision"
+echo "probe_delay_ns = $&delay_ns"
+echo "probe_repeat_delay_ns = $&repeat_ns"
+echo "probe_bracket_ps = $&bracket_ps"
 echo "decision_probe_ps = $&decision_ps"
+rusage time
 .endc
 .end

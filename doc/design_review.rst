@@ -70,9 +70,10 @@ The first review's findings are listed in the following table.
        decision point, 90 to 380 ps before the edge, so the hazard is never
        simulated.
      - row passes untested
-     - Bisection onto the decision point, trips at 2 ps and 20 ps either
-       side of it and 50 ps either side of the edge, and the code step
-       across it held to 2 LSB.
+     - Bisection onto the decision point on the TDC control block, then
+       trips on a timed ramp 50 ps either side of the edge and 1.25 ps
+       either side of the decision point, and the code step across it held
+       to 2 LSB.
      - edge bench (ring_periods, code_step_lsb), every corner.
    * - R5
      - A timeout at edge 38 while SYNC rises at 38 or 39 let the controller
@@ -236,10 +237,11 @@ following table.
        edge bench spent 23 to 29 CPU-min a corner finding the decision
        point with whole conversions, and CI took 46 min.
      - CI over its aim
-     - The edge bench finds the decision point on the front end and the
-       TDC control block alone and converts only the aimed trips (four,
-       and at most six more, ending at the first pair within 10 ps); the
-       convert bench ends two periods after its last strobe; the full-scale
+     - The edge bench finds the decision point on the TDC control block
+       alone and runs its aimed trips on the comparator, TDC and
+       controller with a timed ramp at the comparator (four conversions,
+       at most two more; lacramp design notes, section 4.19); the convert
+       bench ends two periods after its last strobe; the full-scale
        bench no longer converts 0.90 V (lacramp design notes, sections
        4.17 and 4.18) and steps at 100 ps (4.16); the single and pedestal
        decks run from make targets only.
