@@ -441,6 +441,64 @@ its fix. Figures come from schematic simulations unless stated.
   ring reset had been the longest of the bench at that corner (3.31
   periods against 2.76), so it was not kept.
 
+4.19 Comparator delay after a trip
+  The edge bench aimed whole conversions at the decision point, and their
+  trips scattered by 10 to 40 ps (4.15). It now drives HOLD from a timed
+  ramp of 3.25 V/us through 500 ohm and runs the comparator, hold capacitor
+  and bias with the TDC, the boundary cells and the controller. A first cut
+  aimed each trip with the delay from threshold crossing to trip of the trip
+  before it. At the typical corner its second trip landed 31 ps after its
+  aim, and the later ones up to 4 ps either side (signoff sim of the bench
+  before commit a51ec3a, comparator and hold capacitor extracted, the rest
+  schematic). The comparator's delay was about 31 ps longer 12 periods
+  after a trip than from rest, and 3 to 4 ps shorter with 11 periods
+  between two trips than with 12. In a run of the front end of the bench
+  alone on two such ramps (typical, commit f6c232b, deck not kept), VBP
+  stood 3.8 mV above its value at rest when the second ramp started, which
+  lowers the tail current, while IBIAS had moved by 0.05 mV, so the
+  comparator's own switching leaves VBP recovering over tens of
+  nanoseconds. The same history acts on the trips of the converter and
+  adds to the scatter put down to the sink's filtered bias in 4.15. The
+  bench now places every trip 12 periods after the one before, so that a
+  conversion after an 11-period cycle aims at edge 2, and aims its first
+  trip with the probe's delay from rest and its second with the probe's
+  delay 12 periods after a trip. Every trip then landed within 2.4 ps of its
+  aim at the four corners (commit a51ec3a).
+
+4.20 Decision point of the edge probe
+  With ring stage 0 alone on KEY and 3 fF on its output, the probe put the
+  decision point 2 to 7 ps before the one that the aimed conversions found
+  at the typical corner (first cut of 4.19), and the edge took both trips
+  aimed 1.5 and 4.5 ps after it. P0 now carries stage 1 and 6 fF for its
+  capture bit and wire, as in the TDC, which moved the probe's decision 2.2
+  ps later. The aimed conversions then found the decision point within 4 ps
+  of the probe's at every corner (commit a51ec3a). At the slow corner it lay
+  2 to 4 ps before the probe's, and a fifth conversion was needed to
+  straddle it. The probe's bisection had also stalled: its trips landed
+  about 1 ps after their aims, so every aim at the middle of the bracket fell
+  on the missed side. Each trial is now aimed with the delay of the one
+  before.
+
+4.21 Trip times at 200 ps steps
+  With steps of up to 200 ps in the aimed conversions, and 100 ps in the
+  probe, the first two trips landed 7 and 6 ps from their aims, and edge 2
+  took trips up to 236.8 ps before it, against a decision point near 247 ps
+  before the edge at 100 ps steps (typical corner, before commit a51ec3a).
+  Both decks step at up to 100 ps.
+
+4.22 CPU time of the edge bench
+  The bench took 187, 202, 169 and 244 CPU-s at the typical, slow, cold and
+  fast corners with the probe, 1.8, 1.9, 1.6 and 2.3 conversion-equivalents
+  (`make convert` 105 CPU-s on the same machine, commit a51ec3a), against
+  4.4 to 5.7 for the bench on whole conversions and the 1.5 aimed at. Four
+  conversions at the controller's shortest cycle take 51 periods, nine of
+  them before the first edge 0, and the TDC's 730 transistors are evaluated
+  at every time point whether the ring runs or not: about 0.43 CPU-s per
+  simulated ns while the converter tracks and 1 CPU-s per ns while the ring
+  runs, at typical. The probe takes about 25 CPU-s in 12 or 13 trials.
+  Steps of up to 200 ps cost about 7 % less per simulated ns and moved the
+  trips (4.21).
+
 5. Layout
 =========
 

@@ -74,15 +74,37 @@ function_typ holds at the typical corner alone; the codes at the other
 corners are printed for information. The noise figure is an estimate from
 .noise (at typical: kT/C 48 uV, sink 203 uV of which 39 uV flicker and 199
 uV thermal, comparator 90 uV). The offset sigma over 30 fixed-seed samples
-at the typical corner is 2.11 mV (limit 5). The code_step row takes the
-trips within 10 ps of each other either side of the synchroniser's decision
-point, and within 25 ps where the scatter of the whole converter's trips
-leaves no closer pair. In this run the edge bench found a pair within 10 ps
-at typ, cold and fast after 7, 7 and 8 conversions, and used all ten and
-the 25 ps window at slow. The decision point lies -239, -409, -400 and -144
-ps from the clock edge at typ, slow, cold and fast. The full-scale bench
-holds the last-edge code against the line through its own 0.40 V and 0.95 V
-codes.
+at the typical corner is 2.11 mV (limit 5). The full-scale bench holds the
+last-edge code against the line through its own 0.40 V and 0.95 V codes.
+
+The edge rows in the table come from the edge bench of commit b12e76b,
+which aimed whole conversions at the synchroniser's decision point and took
+pairs of trips within 10 ps of each other across it (25 ps at slow). The
+edge bench now finds the decision point on the TDC control block alone,
+then drives the comparator's input with a timed ramp of the nominal slope
+and runs the comparator, TDC and controller, so that each trip lands within
+2.4 ps of its aim: 50 ps either side of the clock edge, and 1.25 ps either
+side of the decision point (lacramp design notes, sections 4.19 to 4.22).
+The code_step row takes two trips at most 5 ps apart on either side of the
+decision point. `signoff sim` of commit a51ec3a gave the figures in the
+following table, with the comparator and the hold capacitor from their
+extracted layouts. A conversion-equivalent is the 105 CPU-s of `make
+convert` on the same machine.
+
+| Figure | typ | slow | cold | fast |
+|---|---|---|---|---|
+| edge.ring_periods | 3.28 | 3.50 | 3.55 | 3.31 |
+| edge.code_step_lsb | 0.49 | 0.49 | 0.02 | 0.35 |
+| decision point, ps from the clock edge | -246.9 | -441.1 | -419.9 | -151.3 |
+| trips across it, ps apart | 2.6 | 1.7 | 3.5 | 4.3 |
+| code step across the clock edge, LSB | 0.05 | 0.33 | 1.30 | 0.33 |
+| conversions | 4 | 5 | 4 | 4 |
+| CPU-s (conversion-equivalents) | 187 (1.8) | 202 (1.9) | 169 (1.6) | 244 (2.3) |
+
+At the cold corner the two trips either side of the clock edge gave codes
+1.30 LSB from the 0.55 LSB that the 100 ps between them is worth, more than
+the quantisation of one ring phase (0.47 LSB there) and of DFRAC explains.
+No row holds this figure, and its cause has not been found.
 
 The power row is judged at the typical corner by a command bench of two
 decks: the converter with the co-simulated controller (extracted core,
