@@ -22,7 +22,7 @@ RESULTS  := $(BUILD)/test-rtl.log
 
 CTRL_PORTS := CLK RST_N CONV SYNC Q[0:24] TRK TRK_N RAMP CLR_N DOUT[0:10] DFRAC[0:2] VALID ERR
 
-.PHONY: all rtl test-rtl syn layout layout-png sim convert power pedestal test clean
+.PHONY: all rtl test-rtl syn layout layout-png sim convert sweep power pedestal test clean
 
 all: rtl syn layout
 
@@ -102,6 +102,26 @@ test-rtl: rtl $(BUILD)/tb_code.vvp $(BUILD)/tb_inl.vvp $(BUILD)/tb_ctrl.vvp
 	    else echo "PASS inl_no_argument"; fi | tee -a $(RESULTS)
 	@if $(VVP) $(BUILD)/lacramp_inl.vvp +codes=tests/cases/inl/absent > /dev/null 2>&1; then \
 	    echo "FAIL inl_no_file exit status 0"; else echo "PASS inl_no_file"; fi | tee -a $(RESULTS)
+
+	@# convert target's argument check, which never reaches a simulation
+	@grep -v -e '^#' -e '^ *$$' tests/cases/convert_args.txt | while read -r name vin corner expect; do \
+	    output=$$($(PYTHON) tools/convert.py --dry-run -- "$$vin" "$$corner" 2>&1); status=$$?; \
+	    if [ "$$expect" = fail ]; then \
+	        if [ $$status -ne 0 ] && [ $$(printf '%s\n' "$$output" | wc -l) -eq 1 ]; then echo "PASS $$name"; \
+	        else echo "FAIL $$name status $$status output $$output"; fi; \
+	    elif [ $$status -eq 0 ] && [ "$$output" = "$$expect" ]; then \
+	        echo "PASS $$name"; \
+	    else \
+	        echo "FAIL $$name status $$status output $$output"; \
+	    fi; \
+	done | tee -a $(RESULTS)
+	@for case in "2.0 typ" "0.65 hot"; do \
+	    set -- $$case; rm -rf $(BUILD)/convert/$$2-$$1; \
+	    output=$$($(MAKE) -s --no-print-directory convert VIN=$$1 CORNER=$$2 2>&1); status=$$?; \
+	    name=convert_target_$$2_$$1; \
+	    if [ $$status -ne 0 ] && printf '%s\n' "$$output" | grep -q '^convert: ' && [ ! -e $(BUILD)/convert/$$2-$$1 ]; then \
+	        echo "PASS $$name"; else echo "FAIL $$name status $$status output $$output"; fi; \
+	done | tee -a $(RESULTS)
 
 	@# ring bench post script on typed logs
 	@for case in tests/cases/ring_post/*/; do \
@@ -206,12 +226,14 @@ layout-png: layout
 CONFIG := signoff/lacramp.toml
 BENCH  ?= convert
 CORNER ?= typ
+VIN    ?= 0.65
 
 sim: rtl syn layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# One conversion of VIN at CORNER, checked against the locked corners first.
 convert: rtl layout
-	signoff sim sweeps/lacramp.toml single --corner typ
+	@$(PYTHON) tools/convert.py -- '$(VIN)' '$(CORNER)'
 
 power: rtl syn layout
 	signoff sim $(CONFIG) power --corner typ
@@ -228,12 +250,21 @@ pedestal: layout
 # make mismatch: the full-scale bench over the ten fixed seeds of
 # sweeps/mismatch.toml at the slow and cold corners. Both print every row's
 # verdict and fail if one is missed.
+# make sweep: one conversion of each of SWEEP_INPUTS at the four corners,
+# JOBS at a time, one run folder each under build/sweep. Every run prints its
+# line, and a failed one fails the target once all have ended. SWEEP_RUNS
+# picks some of them, for example SWEEP_RUNS="cold-0.95 typ-0.65".
 
 CROSSED         := ff_low_hot ff_high_hot tt_rc_wcs tt_rc_bcs ss_rc_bcs ff_rc_wcs
 CROSSED_BENCHES := track ring holdcap sink comp
 CROSSED_RUNS    := $(foreach corner,$(CROSSED),$(foreach bench,$(CROSSED_BENCHES),$(BUILD)/crossings/$(bench).$(corner).log))
 MISMATCH_RUNS   := $(BUILD)/mismatch/fullscale.log
-JOBS            ?= 8
+JOBS            ?= $(shell nproc)
+
+SWEEP_INPUTS  := 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 0.97
+SWEEP_CORNERS := typ slow cold fast
+SWEEP_RUNS    ?= $(foreach corner,$(SWEEP_CORNERS),$(foreach vin,$(SWEEP_INPUTS),$(corner)-$(vin)))
+SWEEP_LINES   := $(SWEEP_RUNS:%=$(BUILD)/sweep/%.line)
 
 .PHONY: crossings mismatch
 
@@ -254,6 +285,20 @@ $(BUILD)/crossings/%.log: | rtl syn layout
 $(BUILD)/mismatch/%.log: | rtl syn layout
 	@mkdir -p $(@D)
 	@signoff sim sweeps/mismatch.toml $* --corner slow,cold -j $(JOBS) --out $(BUILD)/mismatch/$* > $@ 2>&1 || echo "FAILED $*" >> $@
+
+sweep: rtl layout
+	@rm -f $(SWEEP_LINES) $(SWEEP_LINES:.line=.failed)
+	@$(MAKE) --no-print-directory -j $(JOBS) $(SWEEP_LINES)
+	@failed=$$(ls $(SWEEP_LINES:.line=.failed) 2> /dev/null | wc -l); \
+	echo "sweep: $(words $(SWEEP_RUNS)) runs, $$failed failed"; \
+	[ $$failed -eq 0 ]
+
+# A run is named CORNER-VIN. A failed run leaves a .failed mark beside its
+# line and does not stop the others.
+$(BUILD)/sweep/%.line:
+	@mkdir -p $(@D)
+	@$(PYTHON) tools/convert.py --out $(BUILD)/sweep/$* -- $(lastword $(subst -, ,$*)) $(firstword $(subst -, ,$*)) \
+	    > $@ 2>&1 || touch $(BUILD)/sweep/$*.failed; cat $@
 
 # Every configuration in signoff/, the drawn blocks first. A failed one does
 # not stop the others, but fails the target.
