@@ -6,11 +6,19 @@
 
 // The Verilator bridge reorders ports, so the controller is seen through one
 // input and one output vector. d_cosim lists both most significant bit first.
+//
+// d_cosim holds every output at 0 until the controller has run, which is
+// also what the operating point sees. TRK leaves inverted, and its bridge
+// inverts it back, so that the operating point finds TRK high as in reset.
 
 module lacramp_ctrl_cosim (
     input  logic [28:0] din,
     output logic [19:0] dout
 );
+
+    logic trk;
+
+    assign dout[0] = ~trk;
 
     lacramp_ctrl ctrl (
         .CLK   (din[0]),
@@ -18,7 +26,7 @@ module lacramp_ctrl_cosim (
         .CONV  (din[2]),
         .SYNC  (din[3]),
         .Q     (din[28:4]),
-        .TRK   (dout[0]),
+        .TRK   (trk),
         .TRK_N (dout[1]),
         .RAMP  (dout[2]),
         .CLR_N (dout[3]),

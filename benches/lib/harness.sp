@@ -65,12 +65,6 @@ CLE    err      0   10f
 * ------------------------------------------------------------------------------
 * Operating point
 * ------------------------------------------------------------------------------
-* d_cosim starts every output at 0, so at the operating point TRK is low
-* together with TRK_N, a state that the converter never sees, and at the
-* cold corner HOLD then rests on leakage below about 0.6 V. TRK is held at
-* its reset level for the operating point alone, where TRK_N, RAMP and CLR_N
-* are low already, and the controller's own reset takes over within about
-* 1 ns of the start. gmin stepping goes before source stepping again, which
-* stalled at scattered inputs (lacramp design notes, section 4.19).
-.ic v(xdut.trk)={vdd}
+* gmin stepping goes before source stepping, which alone stalled at some
+* inputs, mostly at the cold corner (lacramp design notes, section 4.19).
 .option gminsteps=1
