@@ -2,10 +2,9 @@
 # ==============================================================================
 # convert.py   One conversion of an input at a locked corner
 # ==============================================================================
-"""Checks an input voltage and a corner name against the locked corners,
-runs the single bench through signoff sim and prints one line: code, DOUT,
-DFRAC, ERR, conversion time and the CPU time of the run. A bad argument
-gets one line on stderr and exit status 2, and nothing is run."""
+"""Runs the single bench on one input at one locked corner and prints its
+result on one line. A bad argument gets one line on stderr and exit status
+2, and nothing is run."""
 
 import argparse
 import glob
@@ -93,7 +92,9 @@ def run(volts, corner, folder):
     found = figures(folder)
     if done.returncode != 0 or len(found) != 5:
         return f"{label}  failed: {fault(done.stdout)}", False
-    return (f"{label}  code {found['code']:8.3f}  DOUT {found['dout']:4.0f}  "
+    # echo prints six digits, so the code is formed again from its parts
+    code = found["dout"] + found["dfrac"] / 8
+    return (f"{label}  code {code:8.3f}  DOUT {found['dout']:4.0f}  "
             f"DFRAC {found['dfrac']:+2.0f}  ERR {found['err']:.0f}  "
             f"conversion {found['t_conv_ns']:5.1f} ns  CPU {cpu:4.0f} s"), True
 
