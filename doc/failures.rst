@@ -441,6 +441,90 @@ its fix. Figures come from schematic simulations unless stated.
   ring reset had been the longest of the bench at that corner (3.31
   periods against 2.76), so it was not kept.
 
+4.19 Operating point at the cold corner
+  One conversion of 0.95 V at the cold corner stopped before time zero on
+  the extracted core: source stepping failed, and then ngspice's transient
+  fallback with "timestep too small" (single bench, commit 0d7d2d2, 20
+  CPU-s). From the zero start the first Newton iterations of the converter
+  give NaN, and so do those of the bias block, the ring and the TDC control
+  block alone, so every start rests on a continuation. Source stepping
+  alone, which gminsteps=0 had chosen (4.17), stalled at 10 to 15 % of the
+  supplies, where the logic starts to switch, and the inputs that failed
+  moved with any small change of the circuit. The start was tried at 105
+  points, inputs from 0 V to the supply in steps of 50 mV and 0.97 V at the
+  four corners, each a 20 ps transient of the single bench on the extracted
+  core. On commit 0d7d2d2, 5 of them failed, all at the cold corner (0,
+  0.25, 0.50, 0.60 and 0.95 V).
+
+  The harness now lets gmin stepping go first, and source stepping follows
+  where gmin stepping fails. The co-simulated controller also no longer
+  starts in a state that the converter never sees. d_cosim gives 0 on every
+  output until the controller has run, so at the operating point TRK was
+  low together with TRK_N, and at the cold corner HOLD rested on leakage
+  below about 0.6 V (0.19 V for a 0 V input in a run that converged). The
+  wrapper now gives TRK inverted, a gate inverts it back, and TRK_N, RAMP
+  and CLR_N pass buffers of the same 1 ps, so that the operating point
+  finds TRK high as in reset. With both, all 105 starts converged, 94 by
+  gmin stepping and 11 by source stepping after it (all at the fast corner,
+  0 to 0.60 V), in 4.8 CPU-s on the mean and 14.8 at most. Each part was
+  also tried alone, as the following table gives.
+
+  ============================================  ==================================
+  Start                                         Failed of 105
+  ============================================  ==================================
+  source stepping, TRK low (commit 0d7d2d2)     5, at cold
+  source stepping, TRK high by an .ic           1 (0.85 V at fast)
+  source stepping, TRK low, IBIAS bounded       3 (0, 0.35 and 0.70 V at cold)
+  gmin, then source stepping, TRK low           0 (10 by source stepping)
+  gmin, then source stepping, TRK high          0 (11 by source stepping)
+  ============================================  ==================================
+
+  A reference current bounded at the supply was tried because IBIAS rose to
+  2 V while the supplies were stepped up at the cold corner, and it was not
+  kept. Two other ways of holding TRK high were dropped. An initial
+  condition on TRK let its buffer pull it low 70 ps after the start, and the
+  benches took that edge for edge 0. Swapping the levels of TRK's own
+  dac_bridge put its edge 28 ps ahead of TRK_N's, and the code of 0.65 V at
+  typical fell from 561.75 to 557.125, through the skew between the switch
+  gates that 1.7 describes.
+
+  The runs with the fix on the extracted core (commit adebb19) are given in
+  the following table. CPU times vary by about a tenth with the other runs
+  on the machine.
+
+  ==============================  ======  =========================================  ======
+  Run                             Corner  Figures                                    CPU-s
+  ==============================  ======  =========================================  ======
+  single, 0.95 V                  cold    code 1178.625, 237.9 ns                    106
+  single, 0.30 V                  cold    code 11.375, 30.2 ns                       108
+  single, 0.97 V                  fast    code 1023.750, 214.6 ns                    120
+  single, 0.65 V (make convert)   typ     code 561.750 as before, 128.1 ns           92, 99
+  convert                         typ     inl 0.25, code_065 562, gain 1.016,        320
+                                          ring 3.28
+  convert                         cold    inl -0.50, gain 1.108, ring 3.43           306
+  fullscale                       cold    t_conv 243.6 ns, ring 3.11,                345
+                                          fs_line_err 0.34
+  edge                            cold    code_step 0.55, ring 3.56                  326
+  power                           typ     0.778 mW, of it 0.464 in the controller    566
+  ==============================  ======  =========================================  ======
+
+  The convert bench gave the figures of the CI run of commit b12e76b at
+  both corners. The full-scale bench's ring reset and line error moved by
+  0.01 periods and 0.01 LSB. The edge bench's code step rose from 0.46 to
+  0.55 LSB, because its aimed trips scatter by 10 to 40 ps from one
+  conversion to the next (4.7, 4.15), and it found its pair within 10 ps
+  after nine conversions in place of seven. The power bench rose from 0.7725
+  to 0.7784 mW, all of it in the controller's transistors (0.4579 to 0.4639
+  mW; 0.7725 again for commit 0d7d2d2 on this machine, 653 CPU-s). The
+  inputs that its converter deck recorded for them differ from those of
+  commit 0d7d2d2 by 1 ps at most, the delay of the new buffers, so the
+  controller deck, which starts from every node at 0 V, is that sensitive
+  to its inputs. Its cause was not traced. The single bench still costs
+  what it did at 0.65 V: its transient took 4,004 accepted and 608 rejected
+  time points against 4,010 and 615 before, and 117 CPU-s against 112 for
+  the deck of commit 0d7d2d2 run beside it. make sweep was run on these four
+  points alone.
+
 5. Layout
 =========
 

@@ -160,6 +160,13 @@ reference at a quarter of their present area gave a sigma of 0.55 periods
 at cold and a three-sigma point past edge 38 (lacramp design notes,
 section 1.8).
 
+`make sweep` has not been run whole. Four of its points were run on the
+extracted core on commit adebb19, once the start of the converter benches
+converged at every input tried (lacramp design notes, section 4.19). They
+gave 1178.625 for 0.95 V and 11.375 for 0.30 V at the cold corner, 1023.750
+for 0.97 V at the fast corner and 561.750 for 0.65 V at the typical corner,
+the code that `make convert` gave before.
+
 The numerical accuracy of the INL figure was checked at the typical corner
 on the extracted core with the convert bench (lacramp design notes, section
 4.13). inl_lsb was 0.00 with reltol 1e-3 and steps of 100 ps, 0.25 with both
@@ -220,7 +227,14 @@ that keeps every case that a row needs.
     make test     # the CI command: RTL tests, then signoff run on every configuration
 
 `make sim BENCH=convert CORNER=slow` runs one bench at one corner. `make
-convert` converts 0.65 V once at the typical corner and prints the code, and
+convert` converts 0.65 V once at the typical corner and prints the code,
+DOUT, DFRAC, ERR, the conversion time and the run's CPU time on one line.
+`make convert VIN=0.55 CORNER=cold` converts another input at another of the
+four corners, and an input outside 0 V to that corner's supply or an unknown
+corner is refused before anything runs. `make sweep` converts 0.30 to 0.95 V
+in steps of 50 mV and 0.97 V at the four corners, JOBS runs at a time (the
+number of cores unless set), into one run folder each under build/sweep,
+and `make sweep SWEEP_RUNS="cold-0.95 typ-0.65"` converts only those.
 `make power` runs the power bench of section 2.1 alone. `make pedestal CORNER=cold`
 runs the front end alone at the three convert inputs and prints the switch's
 step on HOLD and the front end's own INL. `make crossings` and `make
