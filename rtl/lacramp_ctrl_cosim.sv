@@ -8,8 +8,9 @@
 // input and one output vector. d_cosim lists both most significant bit first.
 //
 // d_cosim holds every output at 0 until the controller has run, which is
-// also what the operating point sees. TRK leaves inverted, and its bridge
-// inverts it back, so that the operating point finds TRK high as in reset.
+// also what the operating point sees. TRK leaves inverted, and a gate in
+// lacramp_ctrl_cosim.sp inverts it back, so that the operating point finds
+// TRK high as in reset.
 
 module lacramp_ctrl_cosim (
     input  logic [28:0] din,
