@@ -5,7 +5,7 @@ lacramp convert bench: 0.30 V under range, then 0.40, 0.65 and 0.90 V back to ba
 
 .include $ROOT/benches/lib/harness.sp
 .include $ROOT/spice/lacramp_ctrl_cosim.sp
-.model lacramp_ctrl_vvp d_cosim simulation="ivlng"
+.model lacramp_ctrl_vvp d_cosim simulation="ivlng" delay=1n
 + sim_args=["$ROOT/build/lacramp_ctrl_cosim.vvp"]
 
 * ------------------------------------------------------------------------------

@@ -13,7 +13,7 @@ lacramp edge bench: trips aimed at the synchroniser's decision point and at a cl
 .include $ROOT/spice/lacramp_ctrl_cosim.sp
 .include $ROOT/benches/lib/sources.sp
 .include $ROOT/benches/lib/front.sp
-.model lacramp_ctrl_vvp d_cosim simulation="ivlng"
+.model lacramp_ctrl_vvp d_cosim simulation="ivlng" delay=1n
 + sim_args=["$ROOT/build/lacramp_ctrl_cosim.vvp"]
 
 * ------------------------------------------------------------------------------

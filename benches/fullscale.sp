@@ -5,7 +5,7 @@ lacramp fullscale bench: 0.95 V and trips on either side of the last converting 
 
 .include $ROOT/benches/lib/harness.sp
 .include $ROOT/spice/lacramp_ctrl_cosim.sp
-.model lacramp_ctrl_vvp d_cosim simulation="ivlng"
+.model lacramp_ctrl_vvp d_cosim simulation="ivlng" delay=1n
 + sim_args=["$ROOT/build/lacramp_ctrl_cosim.vvp"]
 
 * ------------------------------------------------------------------------------

@@ -8,7 +8,7 @@ lacramp power bench, converter: back-to-back conversions at the bottom of the ra
 
 .include $ROOT/benches/lib/harness.sp
 .include $ROOT/spice/lacramp_ctrl_cosim.sp
-.model lacramp_ctrl_vvp d_cosim simulation="ivlng"
+.model lacramp_ctrl_vvp d_cosim simulation="ivlng" delay=1n
 + sim_args=["$ROOT/build/lacramp_ctrl_cosim.vvp"]
 
 * ------------------------------------------------------------------------------

@@ -7,7 +7,7 @@ lacramp single conversion of the input vin
 
 .include $ROOT/benches/lib/harness.sp
 .include $ROOT/spice/lacramp_ctrl_cosim.sp
-.model lacramp_ctrl_vvp d_cosim simulation="ivlng"
+.model lacramp_ctrl_vvp d_cosim simulation="ivlng" delay=1n
 + sim_args=["$ROOT/build/lacramp_ctrl_cosim.vvp"]
 
 .param vin = 0.65

@@ -3,8 +3,10 @@
 * ==============================================================================
 * The deck defines the model lacramp_ctrl_vvp, because only the deck knows the
 * project's path:
-*   .model lacramp_ctrl_vvp d_cosim simulation="ivlng"
+*   .model lacramp_ctrl_vvp d_cosim simulation="ivlng" delay=1n
 *   + sim_args=["$ROOT/build/lacramp_ctrl_cosim.vvp"]
+* The outputs follow the controller's clock edge by 1 ns. That is d_cosim's
+* default, on which every figure was taken before the delay was written out.
 
 .subckt lacramp_ctrl CLK RST_N CONV SYNC
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24
