@@ -22,12 +22,19 @@ def environment():
 
 def write_deck(template, name, values=None):
     """Copies benches/TEMPLATE into the run folder as NAME.sp, with the
-    header and cells included after its title line, $ROOT made absolute and
-    each key of VALUES replaced by its value outside the comments."""
+    header and cells included after its title line, $ROOT made a link to
+    the project in the run folder and each key of VALUES replaced by its
+    value outside the comments."""
     folder, header, netlist = environment()
     with open(template) as handle:
         title, body = handle.read().split("\n", 1)
-    body = body.replace("$ROOT", os.getcwd())
+
+    # ngspice lower-cases the d_cosim sim_args path, so the deck names the
+    # project through a lower-case link beside it
+    link = os.path.join(folder, "project")
+    if not os.path.islink(link):
+        os.symlink(os.getcwd(), link)
+    body = body.replace("$ROOT", "project")
     lines = body.split("\n")
     for key, value in (values or {}).items():
         used = [k for k, line in enumerate(lines) if key in line and not line.startswith("*")]
