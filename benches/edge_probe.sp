@@ -63,8 +63,8 @@ Cw_clr     clr_n  0   20f
 * ------------------------------------------------------------------------------
 * Front end, TDC control and its loads
 * ------------------------------------------------------------------------------
-Xcore   vin vth ibias trk trk_n ramp ramp_n trip vdd 0  lacramp_core
-Xctl    clki trip ramp clr_n key ck sync vdd 0          lacramp_tdcctl
+Xcore   vin vth ibias trk trk_n ramp ramp_n trip pd vdd 0  lacramp_core
+Xctl    clki trip ramp clr_n key ck sync pd vdd 0          lacramp_tdcctl
 Xstage0 p0      p14     key vdd 0  sg13g2_nand2_2  $ ring stage 0, as in lacramp_ring
 Xp14    p14     vdd     vdd 0  sg13g2_buf_1     $ holds the ring input high
 Xclear  clear_n key     vdd 0  sg13g2_buf_2     $ counter clear, as in the TDC

@@ -23,6 +23,7 @@ RIN    vin_src  vin      500
 .control
 set num_threads=1
 .include $ROOT/benches/lib/save.inc
+save v(xdut.xtdc.key)
 let period = 5.7693e-9
 let tfirst = 2e-9
 let tstart = tfirst + 9 * period
@@ -37,12 +38,11 @@ let half = vdd[length(vdd) - 1] / 2
 * ------------------------------------------------------------------------------
 * Up to the trip of conversion 2
 * ------------------------------------------------------------------------------
-* TRIP stays high from a trip until the switch closes at kf + 1, so a poll
-* every half period sees each trip at least 1.5 periods before then. Only a
-* rise counts: the comparator may start high from the operating point, before
-* the switch has charged HOLD, and that is no trip.
+* TRIP is high only from a trip until KEY turns the comparator off, but KEY
+* stays high until kf + 1, so a poll of KEY every half period sees each trip
+* at least 1.5 periods before then. Each rise of KEY counts as a trip.
 let trips = 0
-let trace = v(xdut.trip)
+let trace = v(xdut.xtdc.key)
 let was_high = trace[length(trace) - 1] gt half
 let polls = 0
 while trips lt 2
@@ -52,7 +52,7 @@ while trips lt 2
     echo "error: conversion 2 did not trip"
     quit 1
   end
-  let trace = v(xdut.trip)
+  let trace = v(xdut.xtdc.key)
   let is_high = trace[length(trace) - 1] gt half
   if is_high gt was_high
     let trips = trips + 1

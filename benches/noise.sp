@@ -6,7 +6,8 @@ lacramp noise: input-referred noise estimate of the front end
 * transient, so this is an estimate from small-signal .noise runs on four
 * separate copies of the front end, each held at a fixed operating point.
 * Each comparator output is loaded by the KEY latch of lacramp_tdcctl, held
-* in its clear.
+* in its clear, which keeps the comparator on through PD. RAMP_N of each
+* comparator is low where its sink ramps and high where the sink dumps.
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -57,12 +58,13 @@ XSWK   vik    hk     ctlhi  ctllo  vdd    0      lacramp_switch
 XCHK   hk     0      lacramp_holdcap
 CWHK   hk     0      25f                   $ HOLD wire estimate as in lacramp_core
 XSK    hk     ctllo  ctlhi  vbnk   vbnck  vdd    0      lacramp_sink
-XCK    vth    hk     tripk  vbpk   vdd    0      lacramp_comp
-XLK    lo     tripk  ctlhi  lo     keyk   ckk    synck  vdd    0      lacramp_tdcctl
+XCK    vth    hk     tripk  vbpk   pdk    ctlhi  vdd    0      lacramp_comp
+XLK    lo     tripk  ctlhi  lo     keyk   ckk    synck  pdk    vdd    0      lacramp_tdcctl
 CWBNK  vbnk   0      15f
 CWBCK  vbnck  0      15f
 CWBPK  vbpk   0      15f
 CWTRK  tripk  0      10f
+CWPDK  pdk    0      10f
 
 * ------------------------------------------------------------------------------
 * Copy C: comparator at its trip point
@@ -76,10 +78,11 @@ VINN   vinn   0      0.35 ac 1
 RINN   vinn   hc     500
 CHC    hc     0      2p                    $ hold capacitance seen by INN
 XBC    ibc    vbnc_c vbncc  vbpc   vdd    0      lacramp_bias
-XCC    vth    hc     tripc  vbpc   vdd    0      lacramp_comp
-XLC    lo     tripc  ctlhi  lo     keyc   ckc    syncc  vdd    0      lacramp_tdcctl
+XCC    vth    hc     tripc  vbpc   pdc    ctllo  vdd    0      lacramp_comp
+XLC    lo     tripc  ctlhi  lo     keyc   ckc    syncc  pdc    vdd    0      lacramp_tdcctl
 CWBPC  vbpc   0      15f
 CWTRC  tripc  0      10f
+CWPDC  pdc    0      10f
 
 * ------------------------------------------------------------------------------
 * Copy H: hold capacitance during the ramp
@@ -96,11 +99,12 @@ XSWH   vih    hh     ctllo  ctlhi  vdd    0      lacramp_switch
 XCHH   hh     0      lacramp_holdcap
 CWHH   hh     0      25f                   $ HOLD wire estimate as in lacramp_core
 XSH    hh     ctlhi  ctllo  vbnh   vbnch  vdd    0      lacramp_sink
-XCH    vth    hh     triph  vbph   vdd    0      lacramp_comp
-XLH    lo     triph  ctlhi  lo     keyh   ckh    synch  vdd    0      lacramp_tdcctl
+XCH    vth    hh     triph  vbph   pdh    ctllo  vdd    0      lacramp_comp
+XLH    lo     triph  ctlhi  lo     keyh   ckh    synch  pdh    vdd    0      lacramp_tdcctl
 CWBNH  vbnh   0      15f
 CWBCH  vbnch  0      15f
 CWBPH  vbph   0      15f
+CWPDH  pdh    0      10f
 
 * ------------------------------------------------------------------------------
 * Analyses

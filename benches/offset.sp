@@ -46,10 +46,11 @@ XBRMPN ramp_n rmpnb  vdd    0      sg13g2_buf_2
 * Front end
 * ------------------------------------------------------------------------------
 
-Xcore  vin    vth    ibias  trk    trk_n  ramp   ramp_n trip   vdd    0      lacramp_core
+Xcore  vin    vth    ibias  trk    trk_n  ramp   ramp_n trip   pd     vdd    0      lacramp_core
 
-* next stage: the KEY latch of the TDC, held in its clear
-Xload  0      trip   ramp   0      key    ck     sync   vdd    0      lacramp_tdcctl
+* next stage: the KEY latch of the TDC, held in its clear, which keeps the
+* comparator on through PD
+Xload  0      trip   ramp   0      key    ck     sync   pd     vdd    0      lacramp_tdcctl
 
 * ------------------------------------------------------------------------------
 * Run and measure

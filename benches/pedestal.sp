@@ -50,8 +50,8 @@ XBRMPN ramp_n rmpnb  vdd    0      sg13g2_buf_2
 * ------------------------------------------------------------------------------
 * Front end and its load
 * ------------------------------------------------------------------------------
-Xcore  vin    vth    ibias  trk    trk_n  ramp   ramp_n trip   vdd    0      lacramp_core
-Xload  0      trip   ramp   0      key    ck     sync   vdd    0      lacramp_tdcctl
+Xcore  vin    vth    ibias  trk    trk_n  ramp   ramp_n trip   pd     vdd    0      lacramp_core
+Xload  0      trip   ramp   0      key    ck     sync   pd     vdd    0      lacramp_tdcctl
 
 * ------------------------------------------------------------------------------
 * Measurements

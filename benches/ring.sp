@@ -54,9 +54,15 @@ Cw_trip  trip      0        10f    $ wire estimate, comparator to KEY latch
 * ------------------------------------------------------------------------------
 * TDC
 * ------------------------------------------------------------------------------
-Xtdc clk trip ramp clr_n sync
+Xtdc clk trip ramp clr_n sync pd
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12
 + q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 vdd 0  lacramp_tdc
+
+* PD drives the gates of the comparator's tail switch and n1 pull-down, drawn
+* here with source and drain on their rails.
+Xpd_tail vdd     pd    vdd vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
+Xpd_n1   0       pd    0   0    sg13_lv_nmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u  ps=2.68u
+Cw_pd    pd      0     10f    $ wire estimate, KEY latch to comparator
 
 * ------------------------------------------------------------------------------
 * Logic inputs

@@ -70,10 +70,11 @@ XBR    ibr    vbn    vbnc   vbp    vdd    0      lacramp_bias
 XSW    vin    hold   trk    trk_n  vdd    0      lacramp_switch
 XCH    hold   0      lacramp_holdcap
 XSR    hold   ramp   ramp_n vbn    vbnc   vdd    0      lacramp_sink
-XCMP   vth    hold   trip   vbp    vdd    0      lacramp_comp
+XCMP   vth    hold   trip   vbp    pd     ramp_n vdd    0      lacramp_comp
 
-* next stage: the KEY latch of the TDC, held in its clear
-XKEY   0      trip   ramp   0      key    ck     sync   vdd    0      lacramp_tdcctl
+* next stage: the KEY latch of the TDC, held in its clear, which keeps the
+* comparator on through PD
+XKEY   0      trip   ramp   0      key    ck     sync   pd     vdd    0      lacramp_tdcctl
 
 * wire estimates as in lacramp_core and lacramp
 CWH    hold   0      25f
@@ -81,6 +82,7 @@ CWBN   vbn    0      15f
 CWBC   vbnc   0      15f
 CWBP   vbp    0      15f
 CWTP   trip   0      10f
+CWPD   pd     0      10f
 CWRP   ramp   0      20f
 CWTK   trk    0      10f
 CWTN   trk_n  0      10f

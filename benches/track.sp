@@ -59,12 +59,16 @@ XDRMP  rampd  rmpb   vdd    0      sg13g2_dlygate4sd3_1         $ as Xout_ramp a
 XIRMPN ramp_n rampd  vdd    0      sg13g2_inv_2
 XIRMP  ramp   ramp_n vdd    0      sg13g2_inv_2
 CWR    ramp   0      20f                                        $ wire estimate to sink and TDC
+XBCLR  clr_n  trknb  vdd    0      sg13g2_buf_2                 $ CLR_N is the complement of TRK, as Xout_clr
+CWC    clr_n  0      20f                                        $ wire estimate across the TDC
 
 * ------------------------------------------------------------------------------
 * Front end and its load
 * ------------------------------------------------------------------------------
-Xcore  vin    vth    ibias  trk    trk_n  ramp   ramp_n trip   vdd    0      lacramp_core
-Xload  0      trip   ramp   0      key    ck     sync   vdd    0      lacramp_tdcctl
+* The KEY latch is armed while the switch is open, so the trip sets KEY and
+* turns the comparator off, and CLR_N turns it on again as the switch closes.
+Xcore  vin    vth    ibias  trk    trk_n  ramp   ramp_n trip   pd     vdd    0      lacramp_core
+Xload  0      trip   ramp   clr_n  key    ck     sync   pd     vdd    0      lacramp_tdcctl
 
 * ------------------------------------------------------------------------------
 * Measurements

@@ -52,7 +52,8 @@ proc pin {name layer x1 y1 x2 y2} {
 # ------------------------------------------------------------------------------
 # The kit's generators always draw at the origin, so every device gets its own
 # cell and is placed by its centre. Each has its own guard ring. Gate pads sit
-# 2.22 um (w = 4), 1.22 um (w = 2) or 0.72 um (w = 1) from the centre line.
+# 2.22 um (w = 4), 1.22 um (w = 2), 0.72 um (w = 1) or 0.47 um (w = 0.5) from
+# the centre line.
 
 # input pair: dummy A A B B B B A A dummy
 device lacramp_comp_pair pmos {w 4 l 0.3 nf 10 conn_gates 0 set_x_to_guard 1.0 set_y_to_guard 0.8}
@@ -63,19 +64,24 @@ device lacramp_comp_src pmos {w 4 l 1 nf 14 conn_gates 1 set_x_to_guard 1.0}
 device lacramp_comp_m5 nmos {w 2 l 1 nf 2 conn_gates 1}
 device lacramp_comp_m9 nmos {w 1 l 0.13 nf 1 set_x_to_guard 1.0}
 device lacramp_comp_m8 pmos {w 2 l 0.13 nf 1 set_x_to_guard 1.0}
+# tail switch XMS, and XMP and XMR, one cell placed twice
+device lacramp_comp_sw pmos {w 4 l 0.13 nf 6 conn_gates 1 set_x_to_guard 1.0}
+device lacramp_comp_off nmos {w 0.5 l 0.13 nf 1 set_x_to_guard 1.0}
 
 proc pairgate {j} {return [expr {$::xl - 3.06 + 0.68 * $j}]}
 proc pairdiff {k} {return [expr {$::xl - 3.4 + 0.68 * $k}]}
 proc loadgate {j} {return [expr {$::xl - 3.45 + 1.38 * $j}]}
 proc loaddiff {k} {return [expr {$::xl - 4.14 + 1.38 * $k}]}
 proc srcdiff  {k} {return [expr {-9.66 + 1.38 * $k}]}
+proc swdiff   {k} {return [expr {$::xs - 1.53 + 0.51 * $k}]}
 
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
 # Rows from the bottom: tail source, input pair in its own well, NMOS row,
 # second-stage load and output PMOS. The pair well keeps 1.8 um (NW.b1) from
-# the supply well below it.
+# the supply well below it. The tail switch sits right of the pair in a well
+# of its own, tied to its source, and the two n1 pull-downs right of it.
 
 set xleft  -11.27
 set xright  16.0
@@ -87,6 +93,11 @@ set y6      19.3
 set x5       0.99
 set x9       4.985
 set x8      12.815
+set xs       4.6
+set ys       8.2
+set xo      11.0
+set yp_off   9.95
+set yr_off   7.0
 
 cellname create lacramp_comp
 load lacramp_comp
@@ -97,6 +108,9 @@ place lacramp_comp_m5   $x5  $yn
 place lacramp_comp_m9   $x9  $yn
 place lacramp_comp_src  0.0  $y6
 place lacramp_comp_m8   $x8  $y6
+place lacramp_comp_sw   $xs  $ys
+place lacramp_comp_off  $xo  $yp_off
+place lacramp_comp_off  $xo  $yr_off
 
 # ------------------------------------------------------------------------------
 # Input pair gates
@@ -142,10 +156,12 @@ foreach y [list $yhi $ylo] {
 # ------------------------------------------------------------------------------
 # Tail
 # ------------------------------------------------------------------------------
-# The pair lands on the upper half of a wide Metal3 plate and XMT on the lower
-# half, because their finger pitches differ.
+# The pair sources land on the upper of two Metal3 bars (tail) and the XMT
+# drains on the lower one (ts), because their finger pitches differ. The tail
+# switch joins the two from above.
 
-rect m3 -9.81 3.3 8.43 4.7
+rect m3 -9.81 3.3 8.43 3.8
+rect m3 -9.81 4.2 8.43 4.7
 foreach k {0 1 3 5 7 9 10} {
     set x [pairdiff $k]
     vstrip $x 4.45 [expr {$yp - 1.9}]
@@ -162,6 +178,24 @@ for {set k 0} {$k <= 14} {incr k} {
         via 1 $x -2.59
     }
 }
+
+# ------------------------------------------------------------------------------
+# Tail switch
+# ------------------------------------------------------------------------------
+# Source strips joined on Metal3 below the middle and drain strips above it.
+# One source strip runs down onto ts and takes the well ring with it, one
+# drain strip runs down onto tail.
+
+foreach k {0 2 4 6} {via 2 [swdiff $k] [expr {$ys - 1.3}]}
+hbar [expr {$ys - 1.3}] [expr {[swdiff 0] - 0.15}] [expr {[swdiff 6] + 0.15}]
+foreach k {1 3 5} {via 2 [swdiff $k] [expr {$ys + 1.3}]}
+hbar [expr {$ys + 1.3}] [expr {[swdiff 1] - 0.15}] [expr {[swdiff 5] + 0.15}]
+
+vstrip [swdiff 2] 3.45 [expr {$ys - 1.9}]
+via 1 [swdiff 2] [expr {$ys - 2.59}]
+via 2 [swdiff 2] 3.55
+vstrip [swdiff 5] 4.35 [expr {$ys - 1.9}]
+via 2 [swdiff 5] 4.45
 
 # ------------------------------------------------------------------------------
 # First-stage outputs na and n1
@@ -190,7 +224,7 @@ foreach k {1 5} {
 vstrip [loaddiff 3] $yn1 [expr {$yn - 0.4}]
 via 2 [loaddiff 3] $yn1
 hbar $yna [expr {[loaddiff 1] - 0.15}] [expr {[loaddiff 5] + 0.15}]
-hbar $yn1 [expr {[pairdiff 4] - 0.15}] [expr {$x5 - 0.69 + 0.15}]
+hbar $yn1 [expr {[pairdiff 4] - 0.15}] [expr {$xo - 0.255 + 0.15}]
 
 # load gates: C and D joined top and bottom, dummies onto the outer VSS
 # diffusions
@@ -209,6 +243,39 @@ foreach k {0 2 4 6} {
     vstrip $x [expr {$yn - 1.09}] [expr {$yn - 0.4}]
     via 1 $x [expr {$yn - 1.09}]
 }
+
+# ------------------------------------------------------------------------------
+# n1 pull-downs
+# ------------------------------------------------------------------------------
+# Drains up to n1, sources to their rings, rings along their right side up to
+# the VSS bar of the NMOS row. XMP's gate takes PD and XMR's gate RAMP_N, out
+# to the right edge on Metal3.
+
+vstrip [expr {$xo - 0.255}] $yr_off $yn1
+via 2 [expr {$xo - 0.255}] $yn1
+foreach y [list $yp_off $yr_off] {
+    vstrip [expr {$xo + 0.255}] [expr {$y - 0.84}] $y
+    via 1 [expr {$xo + 0.255}] [expr {$y - 0.84}]
+    foreach side {1 -1} {
+        set yg [expr {$y + $side * 0.47}]
+        rect m1 [expr {$xo - 0.13}] [expr {$yg - 0.08}] [expr {$xo + 0.95}] [expr {$yg + 0.08}]
+    }
+    set yg [expr {$y + 0.47}]
+    via 1 [expr {$xo + 0.85}] $yg
+    via 2 [expr {$xo + 0.85}] $yg
+    pad m2 [expr {$xo + 0.85}] $yg
+}
+rect m1 [expr {$xo + 1.325}] [expr {$yr_off - 0.92}] [expr {$xo + 1.485}] [expr {$yn + 0.15}]
+
+# PD from the top gate bar of the tail switch, extended inside its ring
+set ypd [expr {$yp_off + 0.47}]
+rect m1 [expr {$xs + 1.5}] [expr {$ys + 2.14}] [expr {$xs + 2.25}] [expr {$ys + 2.30}]
+via 1 [expr {$xs + 2.05}] [expr {$ys + 2.22}]
+rect m2 [expr {$xs + 1.95}] [expr {$ys + 2.12}] 9.4 [expr {$ys + 2.32}]
+via 2 9.3 $ypd
+pad m2 9.3 $ypd
+hbar $ypd 9.15 $xright
+hbar [expr {$yr_off + 0.47}] [expr {$xo + 0.7}] $xright
 
 # ------------------------------------------------------------------------------
 # Second stage and output
@@ -309,6 +376,8 @@ pin OUT m3 [expr {$xright - 0.3}] [expr {$yout - 0.15}] $xright [expr {$yout + 0
 pin VBP m2 14.9 [expr {$y6 + 1.9}] 15.1 [expr {$y6 + 2.2}]
 pin VDD m4 15.4 [expr {$yt + 4.0}] 15.8 [expr {$yt + 4.4}]
 pin VSS m1 [expr {$xright - 0.3}] [expr {$yn - 0.15}] $xright [expr {$yn + 0.15}]
+pin PD m3 [expr {$xright - 0.3}] [expr {$ypd - 0.15}] $xright [expr {$ypd + 0.15}]
+pin RAMP_N m3 [expr {$xright - 0.3}] [expr {$yr_off + 0.47 - 0.15}] $xright [expr {$yr_off + 0.47 + 0.15}]
 
 gds write lacramp_comp.gds
 quit -noprompt

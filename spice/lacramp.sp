@@ -17,12 +17,12 @@ Cw_clk     CLKI   VSS    20f                     $ wire estimate, about 150 um
 * ------------------------------------------------------------------------------
 * Analog core
 * ------------------------------------------------------------------------------
-Xcore  VIN VTH IBIAS TRK TRK_N RAMP RAMP_N TRIP VDD VSS  lacramp_core
+Xcore  VIN VTH IBIAS TRK TRK_N RAMP RAMP_N TRIP PD VDD VSS  lacramp_core
 
 * ------------------------------------------------------------------------------
 * TDC
 * ------------------------------------------------------------------------------
-Xtdc   CLKI TRIP RAMP CLR_N SYNC
+Xtdc   CLKI TRIP RAMP CLR_N SYNC PD
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 VDD VSS  lacramp_tdc
 
 * ------------------------------------------------------------------------------

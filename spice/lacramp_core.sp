@@ -2,7 +2,7 @@
 * lacramp_core.sp   Sampling front end, ramp and comparator
 * ==============================================================================
 
-.subckt lacramp_core VIN VTH IBIAS TRK TRK_N RAMP RAMP_N TRIP VDD VSS
+.subckt lacramp_core VIN VTH IBIAS TRK TRK_N RAMP RAMP_N TRIP PD VDD VSS
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -19,7 +19,7 @@ Xhold   HOLD VSS                               lacramp_holdcap
 * Ramp and threshold
 * ------------------------------------------------------------------------------
 Xsink  HOLD RAMP RAMP_N VBN VBNC VDD VSS       lacramp_sink
-Xcomp  VTH HOLD TRIP VBP VDD VSS               lacramp_comp
+Xcomp  VTH HOLD TRIP VBP PD RAMP_N VDD VSS     lacramp_comp
 
 * ------------------------------------------------------------------------------
 * Wire estimates between blocks
@@ -29,6 +29,7 @@ Cw_vbnc  VBNC  VSS  15f     $ bias to sink cascodes, about 100 um
 Cw_vbp   VBP   VSS  15f     $ bias to comparator, about 100 um
 Cw_vth   VTH   VSS  20f     $ threshold pin to comparator, about 150 um
 Cw_trip  TRIP  VSS  10f     $ comparator to KEY latch, about 60 um
+Cw_pd    PD    VSS  10f     $ KEY latch to comparator, about 60 um
 Cw_hold  HOLD  VSS  25f     $ switch to array to sink and comparator
 
 .ends lacramp_core

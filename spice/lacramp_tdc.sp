@@ -2,14 +2,14 @@
 * lacramp_tdc.sp   Gated-ring TDC with counters and capture
 * ==============================================================================
 
-.subckt lacramp_tdc CLK TRIP RAMP CLR_N SYNC
+.subckt lacramp_tdc CLK TRIP RAMP CLR_N SYNC PD
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12
 + Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 VDD VSS
 
 * ------------------------------------------------------------------------------
 * Control and ring
 * ------------------------------------------------------------------------------
-Xctl   CLK TRIP RAMP CLR_N KEY CK SYNC VDD VSS  lacramp_tdcctl
+Xctl   CLK TRIP RAMP CLR_N KEY CK SYNC PD VDD VSS  lacramp_tdcctl
 Xring  KEY P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 VDD VSS  lacramp_ring
 
 * ------------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 * lacramp_tdcctl.sp   KEY latch, synchroniser and capture clock gate
 * ==============================================================================
 
-.subckt lacramp_tdcctl CLK TRIP RAMP CLR_N KEY CK SYNC VDD VSS
+.subckt lacramp_tdcctl CLK TRIP RAMP CLR_N KEY CK SYNC PD VDD VSS
 
 * ------------------------------------------------------------------------------
 * KEY latch
@@ -11,6 +11,10 @@
 * while CLR_N is low whatever TRIP and RAMP do.
 Xkey_set   KEY_SET_N  TRIP       RAMP   KEY    VDD VSS  sg13g2_a21oi_1   $ set term and hold path, light loads
 Xkey       KEY        KEY_SET_N  CLR_N         VDD VSS  sg13g2_nor2b_2   $ 2x drive for ring stage 0, sync and clear buffer
+
+* The comparator is switched off through PD once KEY is set. The latch holds
+* KEY through its own feedback, so TRIP may fall again.
+Xpd        PD         KEY                      VDD VSS  sg13g2_buf_2     $ comparator tail switch gate and its wire
 
 * ------------------------------------------------------------------------------
 * Synchroniser
