@@ -20,8 +20,10 @@ module lacramp_ctrl (
     output logic        ERR
 );
 
-    localparam logic [5:0] LAST_EDGE   = 6'd39;
-    localparam logic [2:0] TRACK_READY = 3'd7;
+    localparam logic [5:0] LAST_EDGE    = 6'd39;
+    localparam logic [5:0] TRACK_EDGES  = 6'd8;
+    localparam logic [5:0] CODE_EDGE    = 6'd2;
+    localparam logic [5:0] TIMEOUT_EDGE = 6'd1;
 
     typedef enum logic [1:0] {
         NO_RESULT = 2'd0,
@@ -32,8 +34,9 @@ module lacramp_ctrl (
     logic [5:0]  coarse;
     logic [5:0]  base;
     logic [5:0]  edge_index;
-    logic [2:0]  track_periods;
     result_t     result;
+    logic        ready;
+    logic        set_ready;
     logic        calibrate;
     logic        trk_next;
     logic        start;
@@ -42,8 +45,8 @@ module lacramp_ctrl (
     logic        load_timeout;
     logic        fine_open;
     logic        cal_open;
-    logic        track_clock;
-    logic        start_clock;
+    logic        sequence_clock;
+    logic        base_clock;
     logic        fine_clock;
     logic        kf_clock;
     logic        load_clock;
@@ -69,7 +72,11 @@ module lacramp_ctrl (
     // Coarse count
     // ------------------------------------------------------------------------------
     // The counter runs free and each conversion keeps its value at edge 0, so a
-    // single counter can serve several channels.
+    // single counter can serve several channels. base is kept again at kf + 1
+    // and at the timeout, so that edge_index also counts the periods of
+    // tracking, and no counter of its own is clocked through the track time.
+    // edge_index reads n in the period before edge n, counted from the last
+    // load of base.
 
     always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N)
@@ -85,12 +92,17 @@ module lacramp_ctrl (
     // TRK and RAMP are both low only from kf to kf + 1, and CLR_N is low exactly
     // while TRK is high, so neither needs a register of its own.
 
+    // ready records that eight periods of tracking passed while CONV was low,
+    // so a later request starts at the next edge even after the count has
+    // wrapped.
+
     assign calibrate    = ~TRK & ~RAMP;
     assign CLR_N        = ~TRK;
-    assign start        = TRK & CONV & (track_periods == TRACK_READY);
+    assign start        = TRK & CONV & (ready | (edge_index == TRACK_EDGES));
+    assign set_ready    = TRK & ~CONV & ~ready & (edge_index == TRACK_EDGES);
     assign stop_timeout = RAMP & ~SYNC & (edge_index == LAST_EDGE);
-    assign load_code    = (result == CODE) & (track_periods == 3'd1);
-    assign load_timeout = (result == TIMEOUT) & (track_periods == 3'd0);
+    assign load_code    = (result == CODE) & (edge_index == CODE_EDGE);
+    assign load_timeout = (result == TIMEOUT) & (edge_index == TIMEOUT_EDGE);
 
     // TRK_N is a register of its own rather than an inverter after TRK, so that
     // both switch gates are driven from the same clock edge through equal
@@ -111,77 +123,76 @@ module lacramp_ctrl (
             trk_next = 1'b1;
     end
 
-    always_ff @(posedge CLK or negedge RST_N) begin
+    // Most registers change once a conversion, and a clocked flip-flop draws
+    // about 5 uW at typical even when it holds, so their clocks are gated.
+    // Every gate is open during reset, so a reset held low from power-up, with
+    // no falling edge, still reaches the gated registers on the first clock
+    // edge. The sequence registers change at edge 0, kf, kf + 1, kf + 3 and
+    // kf + 4, or at the timeout edges, and their gate opens at those edges
+    // alone.
+
+    lacramp_clock_gate sequence_gate (
+        .CLK       (CLK),
+        .ENABLE    (start | (RAMP & SYNC) | calibrate | stop_timeout | load_code | load_timeout
+                    | VALID | set_ready | ~RST_N),
+        .GATED_CLK (sequence_clock)
+    );
+
+    always_ff @(posedge sequence_clock or negedge RST_N) begin
         if (!RST_N) begin
-            TRK   <= 1'b1;
-            TRK_N <= 1'b0;
-            RAMP  <= 1'b0;
+            TRK    <= 1'b1;
+            TRK_N  <= 1'b0;
+            RAMP   <= 1'b0;
+            VALID  <= 1'b0;
+            result <= NO_RESULT;
+            ready  <= 1'b0;
         end else begin
             TRK   <= trk_next;
             TRK_N <= ~trk_next;
+            VALID <= load_code | load_timeout;
 
             // edge 0
-            if (start)
-                RAMP <= 1'b1;
+            if (start) begin
+                RAMP  <= 1'b1;
+                ready <= 1'b0;
+            end
 
             // edge kf
             if (RAMP && SYNC)
                 RAMP <= 1'b0;
 
-            // timeout at edge 39
-            if (stop_timeout)
-                RAMP <= 1'b0;
-        end
-    end
-
-    // Most registers change once a conversion, and a clocked flip-flop draws
-    // about 10 uW at typical even when it holds, so their clocks are gated.
-    // Every gate is open during reset, so a reset held low from power-up, with
-    // no falling edge, still reaches the gated registers on the first clock
-    // edge.
-
-    lacramp_clock_gate track_gate (
-        .CLK       (CLK),
-        .ENABLE    (TRK | calibrate | stop_timeout | ~RST_N),
-        .GATED_CLK (track_clock)
-    );
-
-    always_ff @(posedge track_clock or negedge RST_N) begin
-        if (!RST_N) begin
-            track_periods <= 3'd0;
-            result        <= NO_RESULT;
-        end else begin
-            // track time before edge 0
-            if (TRK && track_periods != TRACK_READY)
-                track_periods <= track_periods + 3'd1;
-
             // edge kf + 1
-            if (calibrate) begin
-                track_periods <= 3'd0;
-                result        <= CODE;
-            end
+            if (calibrate)
+                result <= CODE;
 
             // timeout at edge 39
             if (stop_timeout) begin
-                track_periods <= 3'd0;
-                result        <= TIMEOUT;
+                RAMP   <= 1'b0;
+                result <= TIMEOUT;
             end
 
             // edge kf + 3, or edge 40 after a timeout
             if (load_code || load_timeout)
                 result <= NO_RESULT;
+
+            // eighth period of tracking with no request
+            if (set_ready)
+                ready <= 1'b1;
         end
     end
 
-    lacramp_clock_gate start_gate (
+    // base resets to -1, so that edge 0 comes eight periods after reset as
+    // after kf + 1.
+
+    lacramp_clock_gate base_gate (
         .CLK       (CLK),
-        .ENABLE    (start | ~RST_N),
-        .GATED_CLK (start_clock)
+        .ENABLE    (start | calibrate | stop_timeout | ~RST_N),
+        .GATED_CLK (base_clock)
     );
 
-    always_ff @(posedge start_clock or negedge RST_N)
+    always_ff @(posedge base_clock or negedge RST_N)
         if (!RST_N)
-            base <= 6'd0;
+            base <= 6'd63;
         else
             base <= coarse;
 
@@ -279,12 +290,6 @@ module lacramp_ctrl (
         .NF          (),
         .NCAL        ()
     );
-
-    always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N)
-            VALID <= 1'b0;
-        else
-            VALID <= load_code | load_timeout;
 
     lacramp_clock_gate load_gate (
         .CLK       (CLK),

@@ -436,6 +436,19 @@ module tb_ctrl;
         track_rise = edge_number - 7;
         convert("conv_high_again", 5, FINE_100, CAL_300, 11'd128, 3'd0, 1'b0);
 
+        // CONV low past a wrap of the edge count, which must not hold edge 0 back
+        CONV   = 1'b0;
+        errors = 0;
+        repeat (70) begin
+            next_edge();
+            expect_bit("TRK", TRK, 1'b1, edge_number);
+            expect_bit("RAMP", RAMP, 1'b0, edge_number);
+        end
+        report("conv_low_past_wrap", errors == 0, $sformatf("%0d mismatches", errors));
+        CONV       = 1'b1;
+        track_rise = edge_number - 7;
+        convert("conv_high_after_wrap", 6, FINE_100, CAL_300, 11'd160, 3'd0, 1'b0);
+
         // reset in the middle of a ramp
         repeat (14) next_edge();
         #1 RST_N = 1'b0;
