@@ -57,7 +57,7 @@ CWPD   pd     0      10f                   $ wire estimate as in lacramp_core
 * conversion. Its KEY latch starts set from a trip, so PD holds the
 * comparator off until CLR_N falls at kf + 1, and HOLD is recharged there
 * from its residue below the threshold to 0.40 V, the lowest input of the
-* converter benches. RAMP falls at kf and rises again at edge 0, eight
+* INL row. RAMP falls at kf and rises again at edge 0, eight
 * periods after kf + 1, through the output cells of the converter top, and
 * HOLD ramps from there. Copy S sees the same RAMP and ramp, but its HOLD
 * starts at 0.40 V and its KEY latch is held in its clear, so it has been on
@@ -174,9 +174,10 @@ end
 let period = 5.7693e-9
 let t_kf1 = 2e-9 + period
 let t_edge0 = t_kf1 + 8 * period
+let t_before = t_kf1 - 1e-9
 let pd_kf = -1
 let pd_edge0 = -1
-meas tran pd_kf find v(pdw) at=$&t_kf1
+meas tran pd_kf find v(pdw) at=$&t_before
 meas tran pd_edge0 find v(pdw) at=$&t_edge0
 let t_xw = -1
 let t_xs = -1

@@ -61,7 +61,7 @@ Xtdc clk trip ramp clr_n sync pd
 * PD drives the gates of the comparator's tail switch and n1 pull-down, drawn
 * here with source and drain on their rails.
 Xpd_tail vdd     pd    vdd vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
-Xpd_n1   0       pd    0   0    sg13_lv_nmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u  ps=2.68u
+Xpd_n1   0       pd    0   0    sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Cw_pd    pd      0     10f    $ wire estimate, KEY latch to comparator
 
 * ------------------------------------------------------------------------------

@@ -64,8 +64,9 @@ device lacramp_comp_src pmos {w 4 l 1 nf 14 conn_gates 1 set_x_to_guard 1.0}
 device lacramp_comp_m5 nmos {w 2 l 1 nf 2 conn_gates 1}
 device lacramp_comp_m9 nmos {w 1 l 0.13 nf 1 set_x_to_guard 1.0}
 device lacramp_comp_m8 pmos {w 2 l 0.13 nf 1 set_x_to_guard 1.0}
-# tail switch XMS, and XMP and XMR, one cell placed twice
+# tail switch XMS
 device lacramp_comp_sw pmos {w 4 l 0.13 nf 6 conn_gates 1 set_x_to_guard 1.0}
+# n1 pull-downs XMP and XMR, one cell placed twice
 device lacramp_comp_off nmos {w 0.5 l 0.13 nf 1 set_x_to_guard 1.0}
 
 proc pairgate {j} {return [expr {$::xl - 3.06 + 0.68 * $j}]}
