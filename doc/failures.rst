@@ -92,6 +92,54 @@ its fix. Figures come from schematic simulations unless stated.
   outside the make targets, the new sizes on the schematic sink, and the
   runs were not kept.
 
+1.9 Comparator on outside its decision
+  The comparator decides once a conversion, but its first stage drew about
+  51 uA at all times and its second stage another 55 uA from the trip until
+  tracking pulled HOLD above the threshold again (operating points at
+  typical). With 0.36 V converted back to back, the power bench gave 0.294
+  mW for the front end, TDC and boundary cells (CI run of commit b12e76b,
+  extracted core). KEY now reaches the comparator as PD through a buffer in
+  the TDC control block. PD opens a switch in series with the tail (XMS, 24
+  um at L = 0.13 um) and holds the first-stage output n1 low, and RAMP_N
+  holds n1 low outside the ramp. The comparator is then off from the trip
+  until KEY clears at kf + 1, and its second stage draws current only for
+  the few hundred picoseconds from the trip to PD. The same bench gave
+  0.2535 mW (signoff sim of commit e548c02, typical, extracted core).
+
+  The gate charge that the tail device takes as it enters saturation pulls
+  VBP, which recovers with about 13 ns. Turning the comparator on later in
+  the track time, from a controller output, was simulated on the schematic
+  comparator with its bias block: a trip 47 ns after the turn-on came 13 ps
+  early at typical and 17 ps at slow, one 17 ns after it 128 ps early, and
+  the shortest cycle would have saved only 5 to 10 uW more, so it was not
+  kept. Turned on at kf + 1, when its second stage used to turn off, the
+  comparator gives the 0.40 V trip of the next conversion 3.8, 6.4, 0.5 and
+  0.7 ps early at typ, slow, cold and fast against a comparator that was
+  never off (comp bench, extracted). The old comparator, tripped until
+  kf + 1, came 8.3 and 12.9 ps late at typical and slow in the same setup
+  (schematic, not kept).
+
+  With n1 pull-downs 1 um wide the comparator was 0.2 ns slower on the
+  extracted layout (4.59 ns at typical, 5.38 at slow). At 0.5 um its delay
+  is 4.53, 5.31, 4.46 and 3.83 ns at typ, slow, cold and fast, against 4.39,
+  5.14, 4.31 and 3.71 before (comp bench, extracted), and XMR still holds
+  n1 under 70 mV against the whole tail current with HOLD at 0.30 V
+  (schematic, slow, cold and fast).
+
+  The later trips moved the convert bench's INL at the cold corner from
+  -0.50 to -1.375 LSB (commits 0d7d2d2 and e548c02, extracted core). Every
+  code moved by about 0.9 LSB with its trip, and the 0.40 V code by 2.9 LSB,
+  because its fine count came out 76 phases against 80 and its calibration
+  count 70 against 68 for a trip 0.17 ns later. One phase is about 0.5 LSB
+  at the cold corner (words read from the same runs with the capture outputs
+  saved, not kept). At typical the INL is 0.19 LSB against 0.25.
+
+  TRIP is now high only from a trip until PD turns the comparator off, so
+  the full-scale bench counts trips by polling KEY, which stays high until
+  kf + 1. The track bench arms its KEY latch as a conversion does, and its
+  worst error at the cold corner is 37.8 uV, against 32.1 before and 34.1
+  with the new comparator and the latch held in its clear.
+
 2. TDC
 ======
 
@@ -231,6 +279,47 @@ its fix. Figures come from schematic simulations unless stated.
   at the typical corner with five other runs on the machine (signoff sim of
   commit 39652e5), 2.0 of them for the converter's deck, and 19.7 in the
   CI run of commit b12e76b.
+
+3.8 Registers clocked through the track time
+  After 3.6 the controller still drew 0.458 mW (CI run of commit b12e76b).
+  The power bench's controller deck was run again with each group of cells
+  on a supply of its own (typical, commit 0d7d2d2). It gave 254 uW in the
+  divider and range checks, 32 uW in the free-running coarse counter, 27 uW
+  in the gated registers, 25 uW each in the word latches and the decoders,
+  21 uW in the track-time counter and the result register, 17 uW in TRK,
+  TRK_N, RAMP and VALID, which were clocked every period, 16 uW in the
+  clock-gate latches, 14 uW each in their gates and in the edge count, and
+  14 uW in the rest. TRK, TRK_N, RAMP, VALID and the result register now
+  share one gated clock, which opens only at the edges where one of them
+  changes (edge 0, kf, kf + 1, kf + 3 and kf + 4, or edges 39 and 40). The
+  track-time counter, clocked for eight of the twelve periods of the
+  shortest cycle, is gone. base is kept again at kf + 1 and at the timeout,
+  so that edge_index counts the track time, and a ready flag keeps the
+  eighth period of tracking when CONV is low, across a wrap of the count
+  (tb_ctrl case conv_low_past_wrap). The latch mapping gave each clock gate
+  an inverter of its own on CLK, and the synthesis script merges them, so
+  CLK drives 15 pins instead of 22. With the same capture words as before,
+  the bench then gave 0.408 mW for the controller and 0.014 mW into its
+  input pins (signoff sim, typical, the comparator of 1.9 from its
+  schematic). Split as above, TRK, TRK_N, RAMP and VALID took 7 uW, the
+  result register 3 uW and the edge count 26 uW, since its compares now
+  toggle through the track time too, so the gating saved about 20 uW net.
+  The rest came from the divider of the new mapping, 224 uW on the same
+  words against 254 uW. With the drawn comparator, whose later trip gives
+  other words, the bench gave 0.367 and 0.014 mW, and 0.6343 mW for the
+  converter (signoff sim of commit e548c02, typical, extracted core).
+
+  The divider's share follows its operands, and they change more than once
+  a conversion. The calibration latch opens at kf + 1/2 while the capture
+  array still holds the fine word, which the divider then sees as a
+  calibration word for about 0.4 ns, and the falling bits of the calibration
+  word arrive some 0.15 ns before the rising ones. A zero-delay simulation of
+  the netlist in Icarus on the recorded inputs, with OpenSTA's power report
+  on its activity, put the combinational power at 0.29 mW, and at 0.14 mW
+  when the calibration word was made to arrive before the latch opened
+  (estimates only, not kept). Opening the latch after the word has arrived
+  takes at least 2 ns from the code path, more than the 1.7 ns of slack at
+  the slow library (3.1), so it was not done.
 
 4. Simulation
 =============
@@ -440,6 +529,23 @@ its fix. Figures come from schematic simulations unless stated.
   ran 15.5 minutes at the fast corner, but it lost the conversion whose
   ring reset had been the longest of the bench at that corner (3.31
   periods against 2.76), so it was not kept.
+
+4.19 Trip times scattered by the integration
+  After the comparator change of 1.9 the edge bench stopped at the typical
+  corner: its probe bisects the input until the trips on either side of the
+  synchroniser's decision lie within 2 ps, and it found no such pair in 18
+  trials (signoff sim of commit e548c02, extracted core). Inputs 2 uV apart
+  around the new decision point gave trip times on two branches about 9 ps
+  apart, where the ramp moves a trip by 0.6 ps (the probe deck run over nine
+  inputs at typical, with steps of at most 100 ps and at most 20 ps alike).
+  The comparator before the change gave the same kind of jump, 7 ps, at
+  other inputs, 1.65 ns before edge 3, and none near its own decision point.
+  With reltol 1e-4 in place of 1e-3 the new comparator's trips lie on one
+  straight line at 0.3 ps per uV, near the decision point and 1.4 ns before
+  it. The error comes from the integration, not from the circuit, and the
+  probe cannot bisect below it at reltol 1e-3. Not fixed yet: the edge rows
+  are not measured at the typical corner until the probe runs at a tighter
+  reltol or takes a bracket wider than that scatter.
 
 5. Layout
 =========
