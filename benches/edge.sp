@@ -24,8 +24,8 @@ lacramp edge bench: trips aimed at the synchroniser's decision point and at a cl
 .subckt edge_converter HOLD VTH IBIAS CLK RST_N CONV
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10
 + DFRAC0 DFRAC1 DFRAC2 VALID ERR VDD VSS
-Xfront   HOLD VTH IBIAS TRIP VDD VSS  edge_front
-Xtiming  CLK RST_N CONV TRIP TRK TRK_N RAMP RAMP_N
+Xfront   HOLD VTH IBIAS TRIP PD RAMP_N VDD VSS  edge_front
+Xtiming  CLK RST_N CONV TRIP PD TRK TRK_N RAMP RAMP_N
 +        DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10
 +        DFRAC0 DFRAC1 DFRAC2 VALID ERR VDD VSS  lacramp_timing
 Cg_trk    TRK     VSS  190f   $ switch gates XSN and XDP

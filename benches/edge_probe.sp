@@ -30,18 +30,19 @@ VHOLDS hold_src 0   pwl(0 {v_top} {ramp_start} {v_top} {ramp_start+lead+tail} {v
 +                       {ramp_start+lead+back} {v_bottom} {ramp_start+lead+back+1n} {v_top}
 +                       {second} {v_top} {second+lead+tail} {v_bottom})
 RHOLD  hold_src hold     500
-Xfront hold vth ibias trip vdd 0  edge_front
+Xfront hold vth ibias trip pd ramp_n vdd 0  edge_front
 
 * ------------------------------------------------------------------------------
 * TDC control and its loads
 * ------------------------------------------------------------------------------
 VRAMPS ramp_src 0   pwl(0 0 0.5n 0 0.56n {vdd})
 RRAMP  ramp_src ramp     1k
+Xramp_n ramp_n  ramp     vdd 0  sg13g2_inv_2      $ the comparator's RAMP_N, as at the top level
 VCLRS  clr_src  0   pwl(0 0 0.5n 0 0.56n {vdd} {clear_start} {vdd} {clear_start+60p} 0
 +                       {clear_start+period} 0 {clear_start+period+60p} {vdd})
 RCLR   clr_src  clr_n    1k
 Xclock clk      clki     clkl vdd 0  lacramp_clock
-Xctl   clki trip ramp clr_n key ck sync vdd 0  lacramp_tdcctl
+Xctl   clki trip ramp clr_n key ck sync pd vdd 0  lacramp_tdcctl
 
 Xstage0  p0       p14  key  vdd 0  sg13g2_nand2_2   $ ring stages 0 and 1, as in lacramp_ring
 Xstage1  p1       p0   vdd  vdd 0  sg13g2_nand2_2

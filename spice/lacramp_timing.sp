@@ -4,7 +4,7 @@
 * The controller comes from the deck: lacramp_ctrl_cosim.sp for d_cosim, or
 * lacramp_ctrl_gates.sp for the synthesised netlist in kit-cell transistors.
 
-.subckt lacramp_timing CLK RST_N CONV TRIP TRK TRK_N RAMP RAMP_N
+.subckt lacramp_timing CLK RST_N CONV TRIP PD TRK TRK_N RAMP RAMP_N
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10
 + DFRAC0 DFRAC1 DFRAC2 VALID ERR VDD VSS
 
@@ -16,7 +16,7 @@ Xclock     CLK    CLKI   CLKL   VDD VSS  lacramp_clock
 * ------------------------------------------------------------------------------
 * TDC
 * ------------------------------------------------------------------------------
-Xtdc   CLKI TRIP RAMP CLR_N SYNC
+Xtdc   CLKI TRIP RAMP CLR_N SYNC PD
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 VDD VSS  lacramp_tdc
 
 * ------------------------------------------------------------------------------
