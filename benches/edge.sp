@@ -5,7 +5,7 @@ lacramp edge bench: trips aimed at the synchroniser's decision point and at a cl
 * benches/edge.py runs benches/edge_probe.sp first and writes what it finds
 * below: the decision point in seconds from the clock edge (DECISION_POINT)
 * and the comparator's delay from the source's threshold crossing to the
-* trip, from rest (REST_DELAY) and 12 periods after another trip
+* trip, from rest (REST_DELAY) and as it wakes between conversions
 * (REPEAT_DELAY).
 
 .include $ROOT/spice/lacramp_tdc.sp
@@ -60,23 +60,26 @@ save v(vdd) v(hold_src) v(valid) v(err) v(dfrac0) v(dfrac1) v(dfrac2)
 * ------------------------------------------------------------------------------
 * Each conversion's ramp holds 0.3825 V, falls at 3.25 V/us through 0.35 V
 * 10 ns after it starts, stops 10 ns after that and rises back 4 periods
-* after the crossing, as in the probe. Each trip is
-* aimed at edge 1 after its conversion's edge 0, the earliest edge that
-* RAMP lets take it, so kf is 2 or 3 and a cycle 11 or 12 periods.
+* after the crossing, as in the probe. Each trip is aimed at edge 2 after
+* its conversion's edge 0, so kf is 3 or 4 and a cycle 12 or 13 periods.
+* Edge 1 is too early: the comparator holds its first stage until RAMP
+* rises, and its delay of some 5 ns from the crossing then ends after the
+* decision point of edge 1.
 *
-* The comparator's delay follows its own trips over the last 100 ns or so,
-* through VBP, and shifts by some 4 ps with one period more or less between
-* two trips. Every trip therefore lies 12 periods after the one
-* before, and a conversion that follows an 11-period cycle aims at edge 2.
-* The first trip is aimed with the probe's delay from rest, the second with
-* its delay 12 periods after another trip, and each later one with the delay
-* of the trip before it.
+* The comparator's delay follows its own switching over the last 100 ns or
+* so, through VBP. It is off from a trip to kf + 1, eight periods before the
+* next edge 0, so with every trip at edge 2 it has been awake for the same
+* time before each trip. The first trip is aimed with the probe's delay
+* from rest, the second with its delay after such a wake, and each later
+* one with the delay of the trip before it.
 *
 * The first two trips lie 50 ps either side of their edge. The third lies
-* 1.25 ps after the probe's decision point, and the fourth 2.5 ps later than
-* the third if its edge took the third and 2.5 ps earlier if it missed it.
-* Up to two more step on by 2.5 ps where the trips near the decision all
-* fell on one side of it.
+* 1.25 ps after the probe's decision point. Each later one bisects the
+* closest trips on either side of the decision, or steps 5 ps beyond the
+* trips near it where they all fell on one side, until a trip that its edge
+* took and one that it missed lie within 5 ps of each other. A trip lands a
+* few ps from its aim, because the delay of the trip before stands for its
+* own.
 let period = 5.7693e-9
 let tfirst = 2e-9
 let lead = 10e-9
@@ -90,7 +93,7 @@ let delay = REST_DELAY
 let repeat_delay = REPEAT_DELAY
 let spacing = 2.5e-12
 let window = 5e-12
-let most = 6
+let most = 8
 
 let aim = vector(most)
 let target = vector(most)
@@ -100,7 +103,7 @@ let edge0 = vector(most)
 let aim[0] = -50e-12
 let aim[1] = 50e-12
 let aim[2] = x_point + spacing / 2
-let target[0] = 1
+let target[0] = 2
 let edge0[0] = tfirst + 9 * period
 let total = 0
 let aiming = 1
@@ -160,17 +163,22 @@ while aiming
   end
   let kf = edge + 2 - made[c]
   let total = nth
+  let aim_ps = aim[c] * 1e12
+  let x_ps = xtrip[c] * 1e12
+  let made_c = made[c]
+  echo "aimed $&nth: edge $&edge, aim $&aim_ps ps, trip $&x_ps ps, made $&made_c"
 
-  * pairs across the decision, and the side to step to
+  * pairs across the decision, and the closest trips on either side
   let have_pair = 0
-  let later = 0
-  let earlier = 0
+  let latest_made = -1
+  let earliest_missed = 1
   let i = 2
   while i le c
-    if made[i]
-      let later = later + 1
-    else
-      let earlier = earlier + 1
+    if made[i] and (xtrip[i] gt latest_made)
+      let latest_made = xtrip[i]
+    end
+    if (made[i] eq 0) and (xtrip[i] lt earliest_missed)
+      let earliest_missed = xtrip[i]
     end
     let j = 2
     while j le c
@@ -189,10 +197,14 @@ while aiming
   end
   if (c ge 2) and (have_pair eq 0) and (c lt most - 1)
     let aiming = 1
-    if later gt earlier
-      let aim[c + 1] = aim[c] + spacing
+    if earliest_missed gt 0.5
+      let aim[c + 1] = latest_made + 2 * spacing
     else
-      let aim[c + 1] = aim[c] - spacing
+      if latest_made lt -0.5
+        let aim[c + 1] = earliest_missed - 2 * spacing
+      else
+        let aim[c + 1] = (latest_made + earliest_missed) / 2
+      end
     end
   end
   if (c ge 2) and (have_pair eq 0) and (c ge most - 1)
@@ -205,7 +217,7 @@ while aiming
       echo "error: the ramp of conversion $&nth had not ended by $&tnow s"
       quit 1
     end
-    let target[c + 1] = edge + 3 - kf
+    let target[c + 1] = edge
     let edge0[c + 1] = tedge0 + (kf + 9) * period
     let t_back_now = t_back
     let t_top_now = t_top

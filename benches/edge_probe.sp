@@ -25,7 +25,7 @@ lacramp edge probe: synchroniser decision point on a timed ramp
 * ------------------------------------------------------------------------------
 * Timed ramp on HOLD
 * ------------------------------------------------------------------------------
-* A second ramp, 12 periods after the first, runs in trial 0 alone.
+* A second ramp, 13 periods after the first, runs in trial 0 alone.
 VHOLDS hold_src 0   pwl(0 {v_top} {ramp_start} {v_top} {ramp_start+lead+tail} {v_bottom}
 +                       {ramp_start+lead+back} {v_bottom} {ramp_start+lead+back+1n} {v_top}
 +                       {second} {v_top} {second+lead+tail} {v_bottom})
@@ -70,17 +70,18 @@ save v(vdd) v(hold_src) v(trip) v(sync)
 * the delay of the one before, because a trip lands up to 1 ps from its aim.
 *
 * The comparator's delay from the source's threshold crossing to the trip
-* depends on its own trips over the last 100 ns or so, through VBP.
-* Trial 0 therefore runs a second ramp 12 periods after the first, with KEY
-* cleared in between, and gives the delay from rest and the delay one
-* conversion after another, as the edge bench spaces its trips. Every vector
+* depends on its own switching over the last 100 ns or so, through VBP.
+* Trial 0 therefore runs a second ramp 13 periods after the first, with KEY
+* cleared four periods after the first crossing, so that the comparator
+* wakes nine periods before the second crossing, as it does before each
+* trip of the edge bench, and gives the delay from rest and after a wake. Every vector
 * that outlives a run is made here, because one first made after a run
 * belongs to that run's plot.
 let period = 5.7693e-9
 let tfirst = 2e-9
 let lead = 10e-9
 let back = 4 * period
-let pitch = 12 * period
+let pitch = 13 * period
 let edge = tfirst + 3 * period
 let tread = edge + 0.75 * period
 let tend = tread + 0.1e-9
