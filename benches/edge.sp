@@ -70,16 +70,18 @@ save v(vdd) v(hold_src) v(valid) v(err) v(dfrac0) v(dfrac1) v(dfrac2)
 * so, through VBP. It is off from a trip to kf + 1, eight periods before the
 * next edge 0, so with every trip at edge 2 it has been awake for the same
 * time before each trip. The first trip is aimed with the probe's delay
-* from rest, the second with its delay after such a wake, and each later
-* one with the delay of the trip before it.
+* from rest, and each later one with the delay of the trip before it, the
+* second corrected by the probe's difference between a trip after a wake
+* and one from rest. A trip then lands a few ps from its aim, where the
+* probe's delays alone put it up to 80 ps off at the slow corner.
 *
-* The first two trips lie 50 ps either side of their edge. The third lies
-* 1.25 ps after the probe's decision point. Each later one bisects the
-* closest trips on either side of the decision, or steps 5 ps beyond the
-* trips near it where they all fell on one side, until a trip that its edge
-* took and one that it missed lie within 5 ps of each other. A trip lands a
-* few ps from its aim, because the delay of the trip before stands for its
-* own.
+* The trips near the decision come first. The first is aimed 1.25 ps after
+* the probe's decision point. Each later one bisects the closest trips on
+* either side of the decision, or, where they all fell on one side, aims at
+* the probe's decision point again or 5 ps beyond the trips, whichever lies
+* further, until a trip that its edge took and one that it missed lie
+* within 5 ps of each other. The last two trips lie 50 ps either side of
+* edge 2, aimed with a settled delay, and must land within 100 ps of it.
 let period = 5.7693e-9
 let tfirst = 2e-9
 let lead = 10e-9
@@ -89,7 +91,8 @@ let slope = 3.25e6
 let v_top = 0.35 + slope * lead
 let v_bottom = 0.35 - slope * tail
 let x_point = DECISION_POINT
-let delay = REST_DELAY
+let rest_delay = REST_DELAY
+let delay = rest_delay
 let repeat_delay = REPEAT_DELAY
 let spacing = 2.5e-12
 let window = 5e-12
@@ -100,13 +103,14 @@ let target = vector(most)
 let xtrip = vector(most)
 let made = vector(most)
 let edge0 = vector(most)
-let aim[0] = -50e-12
-let aim[1] = 50e-12
-let aim[2] = x_point + spacing / 2
+let near = vector(most)
+let aim[0] = x_point + spacing / 2
 let target[0] = 2
 let edge0[0] = tfirst + 9 * period
 let total = 0
 let aiming = 1
+let searching = 1
+let edge_trips = 0
 let have_pair = 0
 let t_cross = edge0[0] + target[0] * period + aim[0] - delay
 let t_start = t_cross - lead
@@ -157,9 +161,10 @@ while aiming
   end
   let made[c] = taken eq edge
   let xtrip[c] = ttrip - (tedge0 + edge * period)
+  let near[c] = searching
   let delay = ttrip - t_cross
   if c eq 0
-    let delay = repeat_delay
+    let delay = delay + repeat_delay - rest_delay
   end
   let kf = edge + 2 - made[c]
   let total = nth
@@ -172,17 +177,17 @@ while aiming
   let have_pair = 0
   let latest_made = -1
   let earliest_missed = 1
-  let i = 2
+  let i = 0
   while i le c
-    if made[i] and (xtrip[i] gt latest_made)
+    if near[i] and made[i] and (xtrip[i] gt latest_made)
       let latest_made = xtrip[i]
     end
-    if (made[i] eq 0) and (xtrip[i] lt earliest_missed)
+    if near[i] and (made[i] eq 0) and (xtrip[i] lt earliest_missed)
       let earliest_missed = xtrip[i]
     end
-    let j = 2
+    let j = 0
     while j le c
-      if made[i] and (made[j] eq 0) and (abs(xtrip[j] - xtrip[i]) le window)
+      if near[i] and near[j] and made[i] and (made[j] eq 0) and (abs(xtrip[j] - xtrip[i]) le window)
         let have_pair = 1
       end
       let j = j + 1
@@ -191,25 +196,42 @@ while aiming
   end
 
   * next aim
-  let aiming = 0
-  if c lt 2
-    let aiming = 1
+  if searching and have_pair
+    let searching = 0
   end
-  if (c ge 2) and (have_pair eq 0) and (c lt most - 1)
-    let aiming = 1
+  if searching and (c ge most - 3)
+    echo "error: no trips within 5 ps of each other on either side of the decision after $&nth conversions"
+    quit 1
+  end
+  if searching
     if earliest_missed gt 0.5
       let aim[c + 1] = latest_made + 2 * spacing
+      if x_point + spacing / 2 gt aim[c + 1]
+        let aim[c + 1] = x_point + spacing / 2
+      end
     else
       if latest_made lt -0.5
         let aim[c + 1] = earliest_missed - 2 * spacing
+        if x_point - spacing / 2 lt aim[c + 1]
+          let aim[c + 1] = x_point - spacing / 2
+        end
       else
         let aim[c + 1] = (latest_made + earliest_missed) / 2
       end
     end
-  end
-  if (c ge 2) and (have_pair eq 0) and (c ge most - 1)
-    echo "error: no trips within 5 ps of each other on either side of the decision after $&most conversions"
-    quit 1
+  else
+    if edge_trips gt 0 and (abs(xtrip[c]) gt 100e-12)
+      echo "error: trip $&nth lies $&x_ps ps from edge $&edge, not within 100 ps of it"
+      quit 1
+    end
+    let aiming = edge_trips lt 2
+    if edge_trips eq 0
+      let aim[c + 1] = -50e-12
+    end
+    if edge_trips eq 1
+      let aim[c + 1] = 50e-12
+    end
+    let edge_trips = edge_trips + 1
   end
 
   if aiming
@@ -244,8 +266,8 @@ rusage all
 * that its edge missed. The code step compares each trip that its edge took
 * with each that its edge missed within 5 ps of it, after taking out the
 * code that the time between them is worth from their own edges 0, 32 LSB
-* a period. The same difference between the two trips either side of the
-* clock edge is printed as well.
+* a period. The same difference between the last two trips, either side of
+* the clock edge, is printed as well.
 let tend = time[length(time) - 1]
 let codes = vector(total)
 let worst_ring = 0
@@ -271,15 +293,15 @@ let code_step = -1
 let closest = 1
 let i = 0
 while i lt total
-  if made[i] and (xtrip[i] gt latest_made)
+  if near[i] and made[i] and (xtrip[i] gt latest_made)
     let latest_made = xtrip[i]
   end
-  if (made[i] eq 0) and (xtrip[i] lt earliest_missed)
+  if near[i] and (made[i] eq 0) and (xtrip[i] lt earliest_missed)
     let earliest_missed = xtrip[i]
   end
   let j = 0
   while j lt total
-    if made[i] and (made[j] eq 0)
+    if near[i] and near[j] and made[i] and (made[j] eq 0)
       let apart = xtrip[j] - xtrip[i]
       if abs(apart) le window
         let between = xtrip[j] - xtrip[i] + (target[j] - target[i]) * period
@@ -300,8 +322,10 @@ if (latest_made lt -0.5) or (earliest_missed gt 0.5) or (code_step lt 0)
   echo "error: no trips within 5 ps of each other on either side of the decision"
   quit 1
 end
-let between = xtrip[1] - xtrip[0] + (target[1] - target[0]) * period
-let edge_step = abs(codes[1] - codes[0] - 32 * between / period)
+let early = total - 2
+let late = total - 1
+let between = xtrip[late] - xtrip[early] + (target[late] - target[early]) * period
+let edge_step = abs(codes[late] - codes[early] - 32 * between / period)
 let decision_ps = (latest_made + earliest_missed) / 2 * 1e12
 let overlap_ps = (latest_made - earliest_missed) * 1e12
 let pair_ps = closest * 1e12
