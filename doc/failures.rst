@@ -685,9 +685,54 @@ its fix. Figures come from schematic simulations unless stated.
   With reltol 1e-4 in place of 1e-3 the new comparator's trips lie on one
   straight line at 0.3 ps per uV, near the decision point and 1.4 ns before
   it. The error comes from the integration, not from the circuit, and the
-  probe cannot bisect below it at reltol 1e-3. Not fixed yet: the edge rows
-  are not measured at the typical corner until the probe runs at a tighter
-  reltol or takes a bracket wider than that scatter.
+  probe cannot bisect below it at reltol 1e-3. The edge bench of 4.19,
+  whose probe drives the comparator from a timed ramp, then found its
+  decision point to within 0.9 ps at the typical corner in 12 trials, and
+  the aimed conversions are judged on trips at most 5 ps apart (4.25).
+
+4.25 Edge bench after the comparator change
+  With the comparator's first stage held outside RAMP (1.9), the edge
+  bench's trips aimed at edge 1 came up to 1 ns late (signoff sim at
+  typical, extracted core, commit 755af22): the threshold crossing,
+  some 5.5 ns before the aimed trip, fell before RAMP rose about 1.6 ns
+  after edge 0, and the comparator could not trip until then. Every trip is
+  now aimed at edge 2, so kf is 3 or 4, and the comparator, which wakes at
+  kf + 1, has been awake for the same ten periods before each trip. The
+  probe's second ramp moved to 13 periods after its first, so that the
+  comparator wakes nine periods before it, as in the bench. The first trip
+  still landed 17 ps from its aim at typical and 109 ps at slow, because
+  the probe's delay from rest does not hold for the bench's first
+  conversion, and the 2.5 ps steps of 4.19 then found no pair within 5 ps
+  in six conversions at typical. The trips near the decision now come
+  first, each aimed with the delay of the trip before it, which lands
+  within about 3 ps, and each bisects the closest trips on either side of
+  the decision, or aims at the probe's decision point again, or 5 ps
+  beyond the trips where they all fell on one side. The two trips 50 ps
+  either side of the clock edge come last, with a settled delay, and must
+  land within 100 ps of it. At typical and slow four conversions found a
+  pair 4.8 and 4.1 ps apart, six in all (code step 0.47 and 0.48 LSB, ring
+  reset 3.30 and 3.51 periods, signoff sim of commit e3bf2e0).
+
+4.26 CPU time of the ring and full-scale benches
+  The ring bench ran a first transient of 25 ns to measure the ring cycle,
+  with the ring running for two periods of it, and then the whole sweep
+  from the start. The sweep now measures the step on its own first trip,
+  stops there and resumes with the trip source's period altered: 116
+  against 148 CPU-s at typical, the same 111 phases (signoff sim of commit
+  e1c4472 against 0d7d2d2, other runs sharing the machine). The full-scale
+  bench converted 0.40 V first, only for the line through the 0.40 V and
+  0.95 V codes. It now converts 0.95 V first and holds the last-edge code
+  against the 0.95 V code plus 32 LSB a period of the time between their
+  trips, which judges the TDC and the controller at the last converting
+  edge without extrapolating the ramp: 0.26 LSB at typical, where the line
+  through 0.40 V and 0.95 V gave 0.94, in 325 against 380 CPU-s (signoff
+  sim of commit f1eb17d against 0d7d2d2). The bench's worst ring reset at
+  typical fell from 3.28 to 2.47 periods, because the 0.40 V conversion,
+  whose trip came late in its clock period, is gone. It was no full-scale
+  conversion, and the convert bench judges its ring reset. The 0.95 V
+  conversion now starts from the operating point, the case of 4.23, and
+  converted at the cold corner once the start of 4.23 and the comparator
+  of 1.9 were in (fs_line_err 0.81 LSB, 243.6 ns, signoff sim).
 
 5. Layout
 =========
