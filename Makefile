@@ -305,9 +305,14 @@ $(BUILD)/sweep/%.line:
 CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
 CONFIGS := $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG)
 
+# At most four runs at once. With eight runs on eight cores a run took about
+# a quarter more CPU time than alone (make sweep: one conversion of 0.65 V in
+# 128 CPU-s against 104 for make convert on the same machine).
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+
 test: rtl syn layout test-rtl
 	@status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
 	echo "Open items in signoff/pending:"; \
 	cat signoff/pending; \
 	exit $$status

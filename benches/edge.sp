@@ -69,11 +69,15 @@ save v(vdd) v(hold_src) v(valid) v(err) v(dfrac0) v(dfrac1) v(dfrac2)
 * The comparator's delay follows its own switching over the last 100 ns or
 * so, through VBP. It is off from a trip to kf + 1, eight periods before the
 * next edge 0, so with every trip at edge 2 it has been awake for the same
-* time before each trip. The first trip is aimed with the probe's delay
-* from rest, and each later one with the delay of the trip before it, the
-* second corrected by the probe's difference between a trip after a wake
-* and one from rest. A trip then lands a few ps from its aim, where the
-* probe's delays alone put it up to 80 ps off at the slow corner.
+* time before each trip. It still trips some 5 ps later at typical after a
+* conversion whose edge 2 took the trip than after one that missed it, and
+* stays off for a period less. The first trip is aimed with the probe's
+* delay from rest, and each later one with the delay of the latest trip
+* that followed a conversion ending the same way as the one before it, or
+* else of the trip before it, the second corrected by the probe's
+* difference between a trip after a wake and one from rest. A trip then
+* lands a few ps from its aim, where the probe's delays alone put it up to
+* 65 ps off at the slow corner.
 *
 * The trips near the decision come first. The first is aimed 1.25 ps after
 * the probe's decision point. Each later one bisects the closest trips on
@@ -104,6 +108,7 @@ let xtrip = vector(most)
 let made = vector(most)
 let edge0 = vector(most)
 let near = vector(most)
+let delays = vector(most)
 let aim[0] = x_point + spacing / 2
 let target[0] = 2
 let edge0[0] = tfirst + 9 * period
@@ -162,9 +167,23 @@ while aiming
   let made[c] = taken eq edge
   let xtrip[c] = ttrip - (tedge0 + edge * period)
   let near[c] = searching
-  let delay = ttrip - t_cross
+  let delays[c] = ttrip - t_cross
+  let delay = delays[c]
   if c eq 0
     let delay = delay + repeat_delay - rest_delay
+  end
+
+  * the next trip's delay follows whether this conversion's edge took its
+  * trip, so it is taken from the latest trip after a conversion that ended
+  * the same way
+  let m = c
+  let found = 0
+  while (m ge 1) and (found eq 0)
+    if made[m - 1] eq made[c]
+      let delay = delays[m]
+      let found = 1
+    end
+    let m = m - 1
   end
   let kf = edge + 2 - made[c]
   let total = nth

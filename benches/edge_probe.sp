@@ -5,9 +5,10 @@ lacramp edge probe: synchroniser decision point on a timed ramp
 * The comparator trips on the same timed ramp as in benches/edge.sp, and TRIP
 * reaches the KEY latch, synchroniser and clock gate with the loads that the
 * TDC and the logic give them: ring stages 0 and 1 and the counter clear
-* buffer on KEY, and the clock through the top level's input buffers. The ring stands open after stage 1, with its input
-* held high, because the running ring would only slow the search. RAMP and
-* CLR_N rise before the first clock edge, so every edge can take the trip.
+* buffer on KEY, and the clock through the top level's input buffers. The
+* ring stands open after stage 1, with its input held high, because the
+* running ring would only slow the search. Edge 1 of the run stands for
+* edge 0 of a conversion, and edge 3 for the edge 2 that the bench aims at.
 
 .include $ROOT/benches/lib/sources.sp
 .include $ROOT/benches/lib/front.sp
@@ -15,6 +16,9 @@ lacramp edge probe: synchroniser decision point on a timed ramp
 .param ramp_start  = 4n
 .param second      = 1u
 .param clear_start = 1u
+.param ramp_rise   = 1u
+.param ramp_fall   = 1.1u
+.param ramp_again  = 1.2u
 .param lead        = 10n
 .param tail        = 10n
 .param back        = {4*period}
@@ -35,9 +39,18 @@ Xfront hold vth ibias trip pd ramp_n vdd 0  edge_front
 * ------------------------------------------------------------------------------
 * TDC control and its loads
 * ------------------------------------------------------------------------------
-VRAMPS ramp_src 0   pwl(0 0 0.5n 0 0.56n {vdd})
-RRAMP  ramp_src ramp     1k
-Xramp_n ramp_n  ramp     vdd 0  sg13g2_inv_2      $ the comparator's RAMP_N, as at the top level
+* RAMP rises as the controller's output through the top level's cells
+* would, 1 ns after the logic clock's edge 0, so that the comparator's
+* first stage is released as long before the crossing as in the edge bench.
+VRAMPS ramp_src 0   pwl(0 0 {ramp_rise} 0 {ramp_rise+60p} {vdd} {ramp_fall} {vdd} {ramp_fall+60p} 0
++                       {ramp_again} 0 {ramp_again+60p} {vdd})
+RRAMP  ramp_src rampl    1k
+Xout_ramp  rampb  rampl  vdd 0  sg13g2_dlygate4sd3_1  $ output cells of lacramp_timing
+Xout_rampn ramp_n rampb  vdd 0  sg13g2_inv_2
+Xout_rampp ramp   ramp_n vdd 0  sg13g2_inv_2
+Cw_ramp    ramp   0    20f    $ wire estimate to sink and TDC
+Cg_ramp    ramp   0    10f    $ steering gates of the sink
+Cg_rampn   ramp_n 0    10f    $ steering gates of the sink
 VCLRS  clr_src  0   pwl(0 0 0.5n 0 0.56n {vdd} {clear_start} {vdd} {clear_start+60p} 0
 +                       {clear_start+period} 0 {clear_start+period+60p} {vdd})
 RCLR   clr_src  clr_n    1k
@@ -57,7 +70,7 @@ Cw_sync  sync     0    12f    $ wire and the logic's SYNC input
 
 .control
 set num_threads=1
-save v(vdd) v(hold_src) v(trip) v(sync)
+save v(vdd) v(hold_src) v(trip) v(sync) v(clkl)
 
 * ------------------------------------------------------------------------------
 * Trials
@@ -71,16 +84,17 @@ save v(vdd) v(hold_src) v(trip) v(sync)
 *
 * The comparator's delay from the source's threshold crossing to the trip
 * depends on its own switching over the last 100 ns or so, through VBP.
-* Trial 0 therefore runs a second ramp 13 periods after the first, with KEY
-* cleared four periods after the first crossing, so that the comparator
-* wakes nine periods before the second crossing, as it does before each
-* trip of the edge bench, and gives the delay from rest and after a wake. Every vector
-* that outlives a run is made here, because one first made after a run
-* belongs to that run's plot.
+* Trial 0 therefore runs a second conversion 13 periods after the first:
+* RAMP falls at edge 3 and rises again, and KEY is cleared at edge 4, as
+* CLR_N clears it at kf + 1, so that the comparator wakes nine periods
+* before the second crossing, as before each trip of the edge bench. It
+* gives the delay from rest and after a wake. Every vector that outlives a
+* run is made here, because one first made after a run belongs to that
+* run's plot. A short first run finds the logic clock's edge 0, which times
+* RAMP.
 let period = 5.7693e-9
 let tfirst = 2e-9
 let lead = 10e-9
-let back = 4 * period
 let pitch = 13 * period
 let edge = tfirst + 3 * period
 let tread = edge + 0.75 * period
@@ -101,20 +115,40 @@ let have_made = 0
 let have_missed = 0
 let x = 0
 let made = 0
+let tclk = -1
+let rise = 0
+let fall = 1e-6
+let again = 1.1e-6
+let tpre = tfirst + 1.5 * period
+tran 10p $&tpre 0 100p
+let half = v(vdd)[0] / 2
+meas tran tclk when v(clkl)=$&half rise=2
+if tclk lt 0
+  echo "error: no edge 0 of the logic clock"
+  quit 1
+end
+let rise = tclk + 1e-9
 while searching
   let start = edge + aim - delay - lead
   let tlast = tend
   if trials eq 0
     let second = start + pitch
-    let clear_start = start + lead + back
+    let fall = tclk + 3 * period + 1e-9
+    let again = tclk + pitch + 1e-9
+    let clear_start = tclk + 4 * period + 1e-9
     let tlast = second + lead + delay + 1e-9
   else
     let second = 1e-6
+    let fall = 1e-6
+    let again = 1.1e-6
     let clear_start = 1e-6
   end
   alterparam ramp_start = $&start
   alterparam second = $&second
   alterparam clear_start = $&clear_start
+  alterparam ramp_rise = $&rise
+  alterparam ramp_fall = $&fall
+  alterparam ramp_again = $&again
   reset
   tran 10p $&tlast 0 100p
   let half = v(vdd)[0] / 2
