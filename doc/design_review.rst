@@ -15,11 +15,12 @@ through it by hand calculation with the kit's files, ran no simulation, and
 reported only faults that they could show. The plan was corrected for each
 finding, and no limit was eased. A second reading of the corrected plan
 against the specification added cases S1 to S3, a review of the first cut
-of the whole converter added D1 to D6, and a review of the changed
-verification plan added the cases of section 6. The tables below give, for
-each finding, the failing case, its severity, the fix and the test or run
-that covers it in the project as now built. A run that is not built yet is
-named as such and listed in signoff/pending.
+of the whole converter added D1 to D6, a review of the changed
+verification plan added the cases of section 5, a review of the drawn
+core E1 to E4, and a review of the plan as changed for them F1 to F4. The
+tables below give, for each finding, the failing case, its severity, the
+fix and the test or run that covers it in the project as now built. A
+run that is not built yet is named as such and listed in signoff/pending.
 
 2. First review
 ===============
@@ -231,7 +232,9 @@ following table.
        evaluates once a conversion (lacramp design notes, section 3.6).
        The bench runs in the sign-off since the other benches were
        shortened (section 4.17): 0.772 mW at typical in the CI run of
-       commit b12e76b, met, in 19.7 CPU minutes.
+       commit b12e76b, met, in 19.7 CPU minutes, and 0.644 mW once the
+       comparator is switched off from its trip to kf + 1 and the sequence
+       registers are clock-gated (E2).
    * - D2
      - A whole-converter run cost about 0.75 CPU-s per simulated ns, the
        edge bench spent 23 to 29 CPU-min a corner finding the decision
@@ -247,7 +250,8 @@ following table.
        decks run from make targets only.
      - README CPU table from the CI run of commit b12e76b: 232 CPU-min
        of runs with the power bench, 52 over the 180 aimed at; longest
-       run 19.7 min (power). The 180 is missed.
+       run 19.7 min (power). The 180 is missed. The cost is now counted
+       in conversion-equivalents (E1).
    * - D3
      - Near the end of a ramp at the cold corner the ramp slows by 7 % in
        the last two periods before the trip.
@@ -369,3 +373,155 @@ following table.
      - None needed: the start is at t = 0 with reset held, and the window
        begins 25 ns later, after reset and four tracking periods.
      - power bench.
+
+6. Review of the drawn core
+===========================
+
+The landed design of the drawn core was run again on a clean clone, its
+netlists and benches were read, and single conversions of the extracted
+core were run at inputs and in orders that no bench uses. The findings are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The CI run of commit b12e76b took 234 CPU-min on one machine and
+       that of 1eb4d15 84 on another, whose `make convert` costs 1.3
+       CPU-min against 3. On a slow two-core machine the runs alone need
+       about 117 of CI's 120 minutes before the model, linearity, logic
+       and flow benches.
+     - a submission would not land
+     - Cost counted in conversion-equivalents, the CPU time of `make
+       convert` on the same machine. The edge bench runs its aimed trips
+       on the comparator, TDC and controller with a timed ramp at the
+       comparator, in four to six conversions of 12 or 13 periods
+       (lacramp design notes, sections 4.19 to 4.22 and 4.25). The ring
+       bench measures its step on its own first trip, and the full-scale
+       bench no longer converts 0.40 V (4.26). The convert bench keeps its
+       steps of 50 ps, so inl_lsb stays within 0.2 LSB of the converged
+       figure (D6). The sign-off runs at most four benches at once. The
+       row model_match takes the convert bench's own codes (locked
+       limits); the model is not built yet.
+     - README CPU table from the CI run, in CPU-min and
+       conversion-equivalents.
+   * - E2
+     - Power 0.7725 mW against 0.8 mW leaves 0.028 mW, and the hardened
+       controller adds a clock tree and the flow's buffers. The comparator
+       draws 51 uA at all times and 106 uA from the trip until tracking
+       pulls HOLD up.
+     - fails power once the routed controller is simulated
+     - The comparator is switched off from the trip until kf + 1 through
+       PD (KEY through a kit buffer) and a tail switch, with its
+       first-stage output held low outside RAMP; it wakes eight periods
+       before the next edge 0 (design notes 1.9). TRK, TRK_N, RAMP, VALID
+       and the result register share one gated clock, and the track time
+       is counted by the coarse counter (3.8). Tried and not kept: turning
+       the comparator on from a controller output later in the track time
+       (5 to 10 uW more, trips up to 128 ps early), and opening the
+       calibration latch after its word has arrived (2 ns more on the code
+       path, 1.7 ns of slack at the slow library).
+     - power bench in the sign-off: 0.644 mW at typical (signoff sim of
+       commit 755af22), 0.254 mW in the front end, TDC and boundary
+       cells, 0.376 mW in the controller, 0.014 mW into its pins.
+   * - E3
+     - One conversion of 0.95 V at the cold corner stopped before time
+       zero on the extracted core (source stepping failed), while CI's
+       benches passed because their first input was lower.
+     - the top of the range cannot be simulated at the cold corner
+     - gmin stepping before source stepping, and the co-simulated
+       controller's TRK leaves its wrapper inverted so that the operating
+       point finds TRK high as in reset (design notes 4.23). 105 starts
+       from 0 V to the supply at the four corners converged. `make convert
+       VIN= CORNER=` checks its arguments against the locked corners
+       before it runs.
+     - `make sweep` (README, section 2.3); the convert argument tests in
+       `make test`; the full-scale bench, which now converts 0.95 V first
+       at every corner.
+   * - E4
+     - The same input converts differently after another: 0.40 V after
+       0.95 V gave +0.75 LSB at typical against 0.40 V first, 0.95 V after
+       0.36 V +0.50 to +0.87 LSB.
+     - a dynamic error that no figure states
+     - Not built yet: it comes with the datasheet, as a make target run
+       once and the datasheet's memory figure. The edge bench found one
+       part of it: the comparator's delay follows its own last trip by
+       some 5 ps at typical (design notes 4.19 and 4.25).
+     - none yet.
+
+7. Review of the changed plan
+=============================
+
+The plan changed with E1 and E2: the comparator gained the pins PD and
+RAMP_N, the TDC control block the output PD, the sequence says when the
+comparator turns off and on, the controller counts the track time with its
+coarse counter and gates the clock of its sequence registers, and the edge
+bench runs on a timed ramp. A reviewer who had only the specification and
+the changed plan worked cases through it. The findings are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A ramp timed in advance cannot land a trip within a few ps of the
+       decision point, because the comparator's delay of some 5 ns moves
+       from corner to corner, and a comparator without its bias block
+       would need an ideal VBP.
+     - the edge rows could pass without a trip near the decision
+     - None needed in the plan. The bench runs the bias block, the drawn
+       comparator and hold capacitor and the top level's output cells;
+       the probe measures the comparator's delay and the decision point
+       on the TDC control block with its loads, each trip is aimed with
+       the measured delay of an earlier trip and printed with its aim,
+       and the bench fails when no trips within 5 ps straddle the
+       decision or a trip near the edge lands more than 100 ps from it.
+     - edge bench, every corner: trips within 3 ps of their aims once the
+       delay is measured.
+   * - F2
+     - If the coarse counter kept running through a reset while the kept
+       value reset to 0, edge 0 could follow reset at once, with one
+       period of tracking; a flag left set would do the same after a gap
+       in CONV.
+     - first code after a reset wrong
+     - None needed: reset clears the coarse counter and the kept value
+       together, the flag is cleared at edge 0, and the value is kept
+       again at the edge where TRK rises, at kf + 1 and at the timeout.
+     - tb_ctrl: edge 0 exactly eight periods after TRK rose, after reset
+       in the middle of a ramp, after a timeout, and with CONV low past a
+       wrap of the count.
+   * - F3
+     - The kit's clock-gate cells are marked dont_use, and a latch that
+       is transparent while CLK is high would let VALID and TRK switch
+       twice in one period.
+     - VALID or TRK timing broken
+     - None needed in the synthesised netlist: each gate is a latch on
+       the inverted clock and an AND, so the enable is held while CLK is
+       high. The hardened controller's clock-gating checks come with the
+       flow bench.
+     - synthesised netlist (each gate latch of sg13g2_dlhq_1 on CLK
+       through sg13g2_inv_1); flow bench with its clock-gating slack (not
+       built yet, signoff/pending).
+   * - F4
+     - A series switch in the tail could drop enough at the cold corner
+       to push the tail device out of saturation with both inputs at
+       0.35 V.
+     - weaker, noisier comparator at cold
+     - None needed: the switch is 24 um at L = 0.13 um, in the drain of
+       the tail device.
+     - operating point at the cold corner with both inputs at 0.35 V
+       (schematic comparator and bias block, deck not kept): 7.5 mV
+       across the switch, 0.18 V across the tail device, VSG 0.55 V; comp
+       bench delay row on the extracted layout at every corner.
