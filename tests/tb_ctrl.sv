@@ -290,6 +290,21 @@ module tb_ctrl;
     // Reset
     // ------------------------------------------------------------------------------
 
+    // CONV low for a number of periods, TRK high and RAMP low at each edge,
+    // then CONV high again with the track time already served
+    task automatic hold_conv_low(input string name, input int periods);
+        CONV   = 1'b0;
+        errors = 0;
+        repeat (periods) begin
+            next_edge();
+            expect_bit("TRK", TRK, 1'b1, edge_number);
+            expect_bit("RAMP", RAMP, 1'b0, edge_number);
+        end
+        report(name, errors == 0, $sformatf("%0d mismatches", errors));
+        CONV       = 1'b1;
+        track_rise = edge_number - 7;
+    endtask
+
     task automatic check_reset_values(input string name);
         errors = 0;
         if ({TRK, TRK_N, RAMP, CLR_N, DOUT, DFRAC, VALID, ERR} !== {1'b1, 1'b0, 1'b0, 1'b0, 11'd0, 3'd0, 1'b0, 1'b0}) begin
@@ -424,29 +439,11 @@ module tb_ctrl;
         scramble = 1'b0;
 
         // CONV low holds tracking
-        CONV   = 1'b0;
-        errors = 0;
-        repeat (20) begin
-            next_edge();
-            expect_bit("TRK", TRK, 1'b1, edge_number);
-            expect_bit("RAMP", RAMP, 1'b0, edge_number);
-        end
-        report("conv_low_tracks", errors == 0, $sformatf("%0d mismatches", errors));
-        CONV       = 1'b1;
-        track_rise = edge_number - 7;
+        hold_conv_low("conv_low_tracks", 20);
         convert("conv_high_again", 5, FINE_100, CAL_300, 11'd128, 3'd0, 1'b0);
 
         // CONV low past a wrap of the edge count, which must not hold edge 0 back
-        CONV   = 1'b0;
-        errors = 0;
-        repeat (70) begin
-            next_edge();
-            expect_bit("TRK", TRK, 1'b1, edge_number);
-            expect_bit("RAMP", RAMP, 1'b0, edge_number);
-        end
-        report("conv_low_past_wrap", errors == 0, $sformatf("%0d mismatches", errors));
-        CONV       = 1'b1;
-        track_rise = edge_number - 7;
+        hold_conv_low("conv_low_past_wrap", 70);
         convert("conv_high_after_wrap", 6, FINE_100, CAL_300, 11'd160, 3'd0, 1'b0);
 
         // reset in the middle of a ramp
