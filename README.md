@@ -12,6 +12,12 @@ fine code is normalised to the clock at every corner:
 
     code = 32 kf - 16 - 32 Nf / Ncal
 
+The comparator decides once a conversion, so it is switched off from its
+trip until the ring is cleared one period after the fine capture, and it
+wakes eight periods before the next ramp. In the controller only the
+free-running coarse counter is clocked every period, and every other
+register has a gated clock.
+
 The circuits are hand-written SPICE for ngspice, the controller, the
 code-forming function and the INL measurement are SystemVerilog, and the
 controller runs in ngspice through d_cosim (Icarus). The hold capacitor, the
@@ -23,7 +29,7 @@ layouts.
 
 ```
  VIN --[switch]--+-- HOLD --[comp]-- TRIP --[tdcctl]--KEY--[ring]--P[14:0]---+
-                 |   |        ^VTH      ^RAMP  |   |CK         |taps         |
+                 |   |        ^VTH ^PD <---PD--+   |CK         |taps         |
           [holdcap] [sink]--RAMP,RAMP_N        |   +-------[counter x2]--[capture]
                      ^VBN,VBNC (filtered)     SYNC                          |
  IBIAS --[bias]------+--VBP--> comp            v                            |
@@ -33,12 +39,14 @@ layouts.
 
 ## 2 Results
 
-The figures in this section were printed by the CI run of 21 December 2026 on a
-clean clone of commit b12e76b, `make test` with an empty HOME, unless a
+The figures in this section were printed by the CI run of 22 December 2026
+on a clean clone of commit 20c2216, `.ci/run` with an empty HOME, unless a
 paragraph names another run. `make test` runs signoff on each configuration
 in signoff/. The three drawn blocks ended SIGNOFF PASS, and the converter
 (signoff/lacramp.toml) ended SIGNOFF OPEN, every open item being listed in
-signoff/pending with its reason.
+signoff/pending with its reason. Both planted faults were caught: the
+switch's NMOS at a tenth of its width fails track_err, and the comparator's
+input labels swapped in its drawing fail LVS.
 
 In every converter bench the hold capacitor, sink and comparator are
 simulated from their extracted layouts (Magic, capacitance only), and the
@@ -53,72 +61,69 @@ The rows of signoff/lacramp.toml are given in the following table.
 
 | Row | Figure | Limit | typ | slow | cold | fast |
 |---|---|---|---|---|---|---|
-| inl | convert.inl_lsb | -3 to 3 LSB | 0.25 | -1.00 | -0.50 | 1.00 |
-| function_typ | convert.code_065 | 448 to 576 (typ only) | 562 | 611 | 611 | 513 |
-| function | convert.gain | 0.8 to 1.2 | 1.016 | 1.095 | 1.108 | 0.937 |
-| ring_reset | convert.ring_periods | at most 4 periods | 3.28 | 3.41 | 3.43 | 3.30 |
+| inl | convert.inl_lsb | -3 to 3 LSB | 0.19 | -0.94 | -1.38 | -0.44 |
+| function_typ | convert.code_065 | 448 to 576 (typ only) | 563 | 612 | 612 | 513 |
+| function | convert.gain | 0.8 to 1.2 | 1.015 | 1.095 | 1.105 | 0.936 |
+| ring_reset | convert.ring_periods | at most 4 periods | 3.29 | 3.38 | 3.41 | 3.28 |
 | under_range (project) | convert.under_range_faults | 0 | 0 | 0 | 0 | 0 |
 | conversion_time | fullscale.t_conv_ns | at most 250 ns | 243.5 | 243.6 | 243.6 | 243.5 |
-| ring_reset_fullscale | fullscale.ring_periods | at most 4 periods | 3.28 | 3.00 | 3.12 | 3.31 |
+| ring_reset_fullscale | fullscale.ring_periods | at most 4 periods | 2.47 | 2.66 | 2.69 | 3.31 |
 | fs_missed (project) | fullscale.fs_missed | 0 | 0 | 0 | 0 | 0 |
-| fs_line_err (project) | fullscale.fs_line_err_lsb | at most 4 LSB | 0.94 | 0.26 | 0.35 | 0.17 |
+| fs_line_err (project) | fullscale.fs_line_err_lsb | at most 4 LSB | 0.24 | 0.15 | 0.81 | 0.33 |
 | timeout_faults (project) | fullscale.timeout_faults | 0 | 0 | 0 | 0 | 0 |
-| ring_reset_edge | edge.ring_periods | at most 4 periods | 3.28 | 3.51 | 3.56 | 3.31 |
-| code_step (project) | edge.code_step_lsb | at most 2 LSB | 0.51 | 1.03 | 0.46 | 0.36 |
+| ring_reset_edge | edge.ring_periods | at most 4 periods | 3.29 | 3.52 | 3.56 | 3.31 |
+| code_step (project) | edge.code_step_lsb | at most 2 LSB | 0.48 | 0.48 | 1.27 | 0.35 |
 | cal_count | ring.cal_phases | at least 64 phases | 111 | 68 | 68 | 165 |
-| noise | noise.vn_uv | at most 400 uV rms | 227 | 223 | 220 | 231 |
-| track_err (project) | track.track_err_uv | at most 58.6 uV | 0.4 | 1.4 | 32.1 | 0.1 |
-| power | power.power_mw | at most 0.8 mW (typ only) | 0.772 |  |  |  |
+| noise | noise.vn_uv | at most 400 uV rms | 228 | 224 | 220 | 232 |
+| track_err (project) | track.track_err_uv | at most 58.6 uV | 0.1 | 0.1 | 37.8 | 0.0 |
+| power | power.power_mw | at most 0.8 mW (typ only) | 0.644 |  |  |  |
 
 function_typ holds at the typical corner alone; the codes at the other
 corners are printed for information. The noise figure is an estimate from
 .noise (at typical: kT/C 48 uV, sink 203 uV of which 39 uV flicker and 199
-uV thermal, comparator 90 uV). The offset sigma over 30 fixed-seed samples
-at the typical corner is 2.11 mV (limit 5). The full-scale bench holds the
-last-edge code against the line through its own 0.40 V and 0.95 V codes.
+uV thermal, comparator 92 uV). The offset sigma over 30 fixed-seed samples
+at the typical corner is 2.17 mV (limit 5). The full-scale bench converts
+0.95 V first and holds the last-edge code against the 0.95 V code plus 32
+LSB a period of the time between their trips. The INL at the cold corner
+moved from -0.50 LSB (CI run of commit b12e76b) to -1.38 LSB with the
+comparator that switches off after its trip, whose delay is 0.15 ns longer
+(lacramp design notes, section 1.9).
 
-The edge rows in the table come from the edge bench of commit b12e76b,
-which aimed whole conversions at the synchroniser's decision point and took
-pairs of trips within 10 ps of each other across it (25 ps at slow). The
-edge bench now finds the decision point on the TDC control block alone,
-then drives the comparator's input with a timed ramp of the nominal slope
-and runs the comparator, TDC and controller, so that each trip lands within
-2.4 ps of its aim: 50 ps either side of the clock edge, and 1.25 ps either
-side of the decision point (lacramp design notes, sections 4.19 to 4.22).
-The code_step row takes two trips at most 5 ps apart on either side of the
-decision point. `signoff sim` of commit a51ec3a gave the figures in the
-following table, with the comparator and the hold capacitor from their
-extracted layouts. A conversion-equivalent is the 105 CPU-s of `make
-convert` on the same machine.
+The edge bench finds the synchroniser's decision point on the TDC control
+block alone, then drives the comparator's input with a timed ramp of the
+nominal slope and runs the comparator, its bias, the TDC and the controller,
+each trip aimed at edge 2 of its conversion with the measured delay of an
+earlier trip (lacramp design notes, sections 4.19 to 4.22 and 4.25). Trips
+near the decision come first, until a trip that the edge took and one that
+it missed lie within 5 ps of each other, and two trips 50 ps either side of
+the clock edge come last. The bench's own figures are given in the following
+table.
 
 | Figure | typ | slow | cold | fast |
 |---|---|---|---|---|
-| edge.ring_periods | 3.28 | 3.50 | 3.55 | 3.31 |
-| edge.code_step_lsb | 0.49 | 0.49 | 0.02 | 0.35 |
-| decision point, ps from the clock edge | -246.9 | -441.1 | -419.9 | -151.3 |
-| trips across it, ps apart | 2.6 | 1.7 | 3.5 | 4.3 |
-| code step across the clock edge, LSB | 0.05 | 0.33 | 1.30 | 0.33 |
-| conversions | 4 | 5 | 4 | 4 |
-| CPU-s (conversion-equivalents) | 187 (1.8) | 202 (1.9) | 169 (1.6) | 244 (2.3) |
+| decision point, ps from the clock edge | -269.5 | -466.4 | -447.0 | -153.4 |
+| trips across it, ps apart | 3.3 | 3.2 | 3.0 | 4.3 |
+| code step across the clock edge, LSB | 0.04 | 0.62 | 1.30 | 0.07 |
+| conversions | 6 | 6 | 6 | 6 |
 
-At the cold corner the two trips either side of the clock edge gave codes
-1.30 LSB from the 0.55 LSB that the 100 ps between them is worth, more than
-the quantisation of one ring phase (0.47 LSB there) and of DFRAC explains.
-No row holds this figure, and its cause has not been found.
+The code step holds the quantisation of Nf and Ncal. At the cold corner one
+ring phase is 0.47 LSB, and one phase more or less in Ncal moves a code
+with 1.5 periods of fine interval by about 0.7 LSB, so the 1.27 and 1.30
+LSB there are within that quantisation and the code_step row's 2 LSB.
 
 The power row is judged at the typical corner by a command bench of two
 decks: the converter with the co-simulated controller (extracted core,
 conversions of 0.36 V back to back, the shortest cycle) records the
 controller's inputs as the boundary cells drive them, and the controller's
 synthesised kit-cell netlist then runs alone in transistors on those inputs
-over one whole cycle. The bench gave 0.772 mW against 0.8 mW: 0.294 mW in the
-front end, TDC and boundary cells, 0.458 mW in the controller, and 0.020 mW
-of charge into the controller's input pins. The controller's share follows
-the data: an earlier run with the same controller (commit f22f3d9, with the
-sink's main device at a quarter of its area) captured words one ring phase
-apart and gave 0.403 mW for it and 0.720 mW in all (lacramp design notes,
-section 3.6). This leaves less than the 0.08 mW aimed at for the clock
-tree of the hardened controller.
+over one whole cycle. The bench gave 0.644 mW against 0.8 mW: 0.254 mW in the
+front end, TDC and boundary cells, 0.376 mW in the controller, and 0.014 mW
+of charge into the controller's input pins. Before the comparator was
+switched off after its trip and the controller's sequence registers were
+clock-gated, the same bench gave 0.772 mW (CI run of commit b12e76b):
+0.294, 0.458 and 0.020 mW. The controller's share moves by about 10 % with
+the data, and about 0.16 mW is left for the clock tree and wire load of the
+hardened controller (lacramp design notes, sections 1.9 and 3.8).
 
 ### 2.2 Drawn blocks
 
@@ -130,7 +135,7 @@ given in the following table.
 |---|---|---|---|---|---|---|---|---|
 | lacramp_holdcap | 51.6 x 50.3 um | clean, match | hold capacitance at 0.65 V | 1.6 to 2.1 pF | 1.84 | 2.02 | 2.02 | 1.66 |
 | lacramp_sink | 82.1 x 23.3 um | clean, match | ramp INL from the sink current against HOLD | -0.5 to 0.5 LSB | 0.15 | 0.19 | 0.16 | 0.13 |
-| lacramp_comp | 27.3 x 25.4 um | clean, match | delay on the nominal ramp | at most 5.77 ns | 4.39 | 5.14 | 4.31 | 3.71 |
+| lacramp_comp | 27.3 x 25.4 um | clean, match | delay on the nominal ramp | at most 5.77 ns | 4.53 | 5.31 | 4.46 | 3.83 |
 
 The sink bench also prints its current from 0.30 to 0.95 V (flat to 0.16 %
 over 0.40 to 0.90 V at every corner), the step on HOLD as RAMP rises (3.9 to
@@ -139,36 +144,70 @@ the threshold against the settled slope (-2.5 to -3.9 % and -2.1 to -4.2
 %). The slowing at the end comes from the comparator's input capacitance as
 it turns on, since the sink's current at 0.40 V is within 0.2 % of its
 value at 0.65 V. The sink's main device and its reference in the bias block
-are 320 um2 each, for the range under mismatch (section 2.3). Pictures of the three layouts are in doc/ (lacramp_holdcap.png,
-lacramp_sink.png, lacramp_comp.png), made by `make layout-png`.
+are 320 um2 each, for the range under mismatch (section 2.3). Pictures of
+the three layouts are in doc/ (lacramp_holdcap.png, lacramp_sink.png,
+lacramp_comp.png), made by `make layout-png`.
 
 ### 2.3 Runs outside CI
 
 `make crossings` ran the track, ring, hold capacitor, sink and comparator
-benches once at six crossed corners, on 21 December 2026 on commit 39652e5,
-with the sink's main device and its reference at 320 um2 and the drawn
-blocks from their extracted layouts. Every row was met at every crossing,
-and nothing failed. The figures are given in the following table.
+benches once at six crossed corners on commit 63f7ae7, with the comparator
+that is switched off from its trip to kf + 1 and the drawn blocks from
+their extracted layouts. Every row was met at every crossing, and nothing
+failed. The figures are given in the following table.
 
 | Corner | track_err | cal_count | hold capacitance | ramp INL | comp delay |
 |---|---|---|---|---|---|
-| ff, 1.08 V, 85 C, bcs | 0.4 uV | 107 | 1.66 pF | 0.16 LSB | 4.54 ns |
-| ff, 1.32 V, 85 C, bcs | 0.2 uV | 153 | 1.66 pF | 0.16 LSB | 4.40 ns |
-| tt, 1.2 V, 27 C, wcs | 0.4 uV | 111 | 2.02 pF | 0.15 LSB | 4.39 ns |
-| tt, 1.2 V, 27 C, bcs | 0.4 uV | 111 | 1.66 pF | 0.15 LSB | 4.39 ns |
-| ss, 1.08 V, 85 C, bcs | 1.5 uV | 68 | 1.66 pF | 0.19 LSB | 5.14 ns |
-| ff, 1.32 V, -40 C, wcs | 0.1 uV | 165 | 2.02 pF | 0.12 LSB | 3.71 ns |
+| ff, 1.08 V, 85 C, bcs | 0.1 uV | 108 | 1.66 pF | 0.16 LSB | 4.68 ns |
+| ff, 1.32 V, 85 C, bcs | 0.0 uV | 153 | 1.66 pF | 0.16 LSB | 4.53 ns |
+| tt, 1.2 V, 27 C, wcs | 0.1 uV | 111 | 2.02 pF | 0.15 LSB | 4.53 ns |
+| tt, 1.2 V, 27 C, bcs | 0.1 uV | 111 | 1.66 pF | 0.15 LSB | 4.53 ns |
+| ss, 1.08 V, 85 C, bcs | 0.1 uV | 68 | 1.66 pF | 0.19 LSB | 5.31 ns |
+| ff, 1.32 V, -40 C, wcs | 0.0 uV | 165 | 2.02 pF | 0.12 LSB | 3.83 ns |
 
-An earlier run on the tree before commit d8e6175, with the sink's main
-device at a quarter of its present area, had also met every row.
+The runs of commit 39652e5, with the comparator that stayed on, and of the
+tree before commit d8e6175, with the sink's main device at a quarter of its
+present area, had also met every row.
+
+`make sweep` converted 0.30 to 0.95 V in steps of 50 mV and 0.97 V at the
+four corners once, 60 runs on commit e3bf2e0 with the extracted core and
+the start of the converter benches of lacramp design notes, section 4.23.
+Every run
+converted, and none failed. The codes are given in the following table,
+DOUT + DFRAC / 8.
+
+| Input | typ | slow | cold | fast |
+|---|---|---|---|---|
+| 0.30 V | 19.750 | 25.125 | 20.625 | 16.375 |
+| 0.35 V | 44.875 | 54.500 | 48.875 | 36.375 |
+| 0.40 V | 129.750 | 146.750 | 140.250 | 114.375 |
+| 0.45 V | 216.000 | 239.125 | 235.375 | 193.875 |
+| 0.50 V | 302.250 | 333.250 | 330.000 | 273.875 |
+| 0.55 V | 389.000 | 426.500 | 423.625 | 353.875 |
+| 0.60 V | 475.500 | 519.375 | 517.750 | 433.500 |
+| 0.65 V | 562.250 | 612.625 | 612.000 | 513.750 |
+| 0.70 V | 649.125 | 705.875 | 706.125 | 593.000 |
+| 0.75 V | 735.250 | 799.125 | 800.250 | 673.375 |
+| 0.80 V | 821.750 | 891.875 | 894.125 | 752.750 |
+| 0.85 V | 908.875 | 985.625 | 989.125 | 833.125 |
+| 0.90 V | 995.750 | 1079.375 | 1084.500 | 912.375 |
+| 0.95 V | 1082.250 | 1173.500 | 1179.625 | 992.500 |
+| 0.97 V | 1117.125 | 1211.000 | 2047 | 1024.500 |
+
+ERR was low in every run. 0.97 V at the cold corner gave 2047, the
+timeout code: it lies above full scale, and its trip came after the last
+converting edge, as the mismatch run below puts the input that reaches
+that edge at 0.970 V on the mean at cold. Each conversion took 30.0 to
+243.6 ns, and each run 94 to 190 CPU-s with seven other runs on the
+machine.
 
 `make mismatch` ran the full-scale bench at the slow and cold corners with
 ten fixed mismatch seeds each (the kit's mismatch models on every device,
 the drawn blocks from their extracted layouts, 21 December 2026, on the
 design of commit 4b2cd1f, whose full-scale bench stepped at up to 200 ps and
 still converted 0.90 V, so that its line ran through the 0.40 V and 0.90 V
-codes).
-Every row was met in every sample: no full-scale or
+codes). It has not been run again on the present full-scale bench or the
+present comparator. Every row was met in every sample: no full-scale or
 last-edge conversion gave 2047 or ERR, the 0.95 V and last-edge codes lay at
 most 2.60 LSB (slow) and 2.64 LSB (cold) from the line through the 0.40 V
 and 0.90 V codes, and the worst conversion took 243.6 ns. The 0.95 V
@@ -182,13 +221,6 @@ reference at a quarter of their present area gave a sigma of 0.55 periods
 at cold and a three-sigma point past edge 38 (lacramp design notes,
 section 1.8).
 
-`make sweep` has not been run whole. Four of its points were run on the
-extracted core on commit adebb19, once the start of the converter benches
-converged at every input tried (lacramp design notes, section 4.23). They
-gave 1178.625 for 0.95 V and 11.375 for 0.30 V at the cold corner, 1023.750
-for 0.97 V at the fast corner and 561.750 for 0.65 V at the typical corner,
-the code that `make convert` gave before.
-
 The numerical accuracy of the INL figure was checked at the typical corner
 on the extracted core with the convert bench (lacramp design notes, section
 4.13). inl_lsb was 0.00 with reltol 1e-3 and steps of 100 ps, 0.25 with both
@@ -200,48 +232,48 @@ LSB at typical. The convert bench steps at up to 50 ps.
 
 Each run is one ngspice thread. The times below are the elapsed time of each
 run in the CI run of section 2, from its deck's and log's time stamps, with
-eight runs sharing eight cores.
+four runs sharing eight cores, in CPU minutes and in conversion-equivalents,
+the CPU time of `make convert` on the same machine (94.5 CPU-s, run alone in
+the same session after the CI run).
 
-| Bench | typ | slow | cold | fast |
-|---|---|---|---|---|
-| power | 19.7 min |  |  |  |
-| convert | 13.5 min | 11.8 min | 12.2 min | 14.5 min |
-| fullscale | 15.6 min | 14.5 min | 14.8 min | 16.8 min |
-| edge | 13.3 min | 15.3 min | 12.5 min | 17.2 min |
-| ring | 6.1 min | 4.2 min | 4.9 min | 8.3 min |
-| noise | 1.4 min | 1.3 min | 1.6 min | 1.3 min |
-| track | 1.1 min | 1.1 min | 1.2 min | 1.2 min |
-| offset | 6.6 min (30 samples) | | | |
-| drawn blocks | DRC, LVS, extraction and the three rows at four corners, about 1.5 min in all | | | |
-| faults | the switch fault's track runs at four corners, about 1.5 min; the layout fault's LVS, seconds | | | |
+| Bench | typ | slow | cold | fast | Together |
+|---|---|---|---|---|---|
+| power | 10.1 min (6.40) |  |  |  | 6.40 |
+| convert | 7.2 min (4.55) | 6.4 min (4.05) | 6.3 min (3.98) | 7.7 min (4.86) | 17.44 |
+| fullscale | 5.7 min (3.61) | 5.2 min (3.33) | 4.9 min (3.12) | 5.6 min (3.57) | 13.63 |
+| edge | 4.5 min (2.88) | 4.0 min (2.55) | 4.0 min (2.54) | 5.1 min (3.24) | 11.21 |
+| ring | 2.1 min (1.32) | 1.4 min (0.91) | 1.6 min (0.99) | 2.6 min (1.68) | 4.90 |
+| noise | 0.5 min (0.29) | 0.5 min (0.29) | 0.7 min (0.42) | 0.4 min (0.26) | 1.26 |
+| track | 0.4 min (0.24) | 0.4 min (0.24) | 0.4 min (0.27) | 0.4 min (0.26) | 1.01 |
+| offset | 3.0 min (1.90), 30 samples | | | | 1.90 |
+| drawn blocks | DRC, LVS, extraction and the three rows at four corners, about 2.9 min (1.8) | | | | 1.8 |
 
-The runs in the table take 232 minutes together and the whole of `make test`
-234 CPU minutes (user time of the CI run, synthesis, RTL tests, layouts, DRC
-and LVS included), under the 240 that CI may take but 52 over the 180 aimed
-at for this stage, which leaves 6 for the model, linearity, logic and flow
-benches still to come instead of 60. The longest run was the power bench at
-19.7 minutes, under the 20 that a run may take. `make test` took 42 minutes
-on eight cores against the 30 aimed at.
+The bench runs take 92.6 minutes together, 58.8 conversion-equivalents,
+and the whole of `make test` took 95.0 CPU minutes
+(user time of the CI run: RTL tests, synthesis, layouts, DRC, LVS, the
+switch fault's track runs at four corners and the layout fault's LVS
+included), 60.3 conversion-equivalents. The longest run was the power
+bench at 6.4, under the 8 that a run may take. `make test` took 31 minutes
+on eight cores. The CI run of commit b12e76b took about 78 on a slower
+machine and that of 1eb4d15 about 64 on another.
 
-Since the CI run of commit 9c0b5d3 (226 minutes of runs without the power
-bench), the full-scale bench no longer converts 0.90 V (lacramp design
-notes, section 4.18), which cut it by 16 %, and the edge bench dropped its
-two 2 ps aims, so that its search for a pair of trips within 10 ps starts
-two conversions earlier and ended after seven or eight conversions at three
-corners, which cut it by 7 %. That made room for
-the power bench inside the 240, but not inside the 180. The convert bench
-now ends two periods after its last strobe, which changed its time by -6 to
-+4 % from corner to corner, because the idle tail after the last conversion
-costs little, and the operating point now goes to source stepping at once,
-which saves some 45 s only where gmin stepping had failed (section 4.17). The whole converter costs about
-0.75 CPU-s per simulated ns: about 4 Newton iterations and 9 ms of model
-evaluation for each time point over some 900 PSP transistors, and about 64
-time points a clock period, which follow the clock edges and the ring more
-than the step limit. Every conversion costs at least the eight periods of
-tracking that the switch needs, so the converter benches (convert 4, full
-scale 4 and edge up to 10 conversions a corner, the edge probe's 13 to 15
-trials, and the power bench) take 192 of the 232. No further cut was found
-that keeps every case that a row needs.
+The 60.3 misses the 50 aimed at for this stage by 10.3, and leaves 4.7 of
+the 65 for the model, linearity, logic and flow benches. The edge bench
+took 11.2 against 19.4 before (lacramp design notes, sections 4.22 and
+4.25), the full-scale bench about 15 % less once it no longer converts
+0.40 V, and the ring bench about a fifth less without its first run
+(4.26). The rest is whole conversions where the front end decides the
+figure. The convert bench's four conversions take 17.4 because it steps at
+up to 50 ps, which keeps inl_lsb within 0.2 LSB of the converged figure
+(review finding D6), and the full-scale bench's three conversions of 38 to
+48 periods 13.6. The edge bench needs six conversions of 12 or 13 periods a
+corner, four of them to bring a pair of trips within 5 ps across the
+decision, because the probe's decision point lies 1 to 8 ps from the one
+the bench finds. The power bench's controller deck, some 11,000
+transistors over one cycle and the lead-in from reset, takes 9 of its 10
+minutes. Eight runs at once on eight cores cost about a quarter more CPU a
+run than one alone, so the sign-off runs four at once (at most the number
+of cores).
 
 ## 3 Set-up
 
@@ -257,6 +289,7 @@ corner is refused before anything runs. `make sweep` converts 0.30 to 0.95 V
 in steps of 50 mV and 0.97 V at the four corners, JOBS runs at a time (the
 number of cores unless set), into one run folder each under build/sweep,
 and `make sweep SWEEP_RUNS="cold-0.95 typ-0.65"` converts only those.
+`make test` runs at most SIGNOFF_JOBS benches at once, four unless set.
 `make power` runs the power bench of section 2.1 alone. `make pedestal CORNER=cold`
 runs the front end alone at the three convert inputs and prints the switch's
 step on HOLD and the front end's own INL. `make crossings` and `make
