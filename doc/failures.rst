@@ -734,6 +734,22 @@ its fix. Figures come from schematic simulations unless stated.
   converted at the cold corner once the start of 4.23 and the comparator
   of 1.9 were in (fs_line_err 0.81 LSB, 243.6 ns, signoff sim).
 
+4.27 CPU time of the sign-off in conversion-equivalents
+  The CI run of commit 20c2216 took 95.0 CPU minutes for `make test` on a
+  machine whose `make convert` takes 94.5 CPU-s, 60.3
+  conversion-equivalents against the 50 aimed at, with four runs at a time
+  on eight cores. The bench runs took 58.8: convert 17.4, full-scale 13.6,
+  edge 11.2, power 6.4, ring 4.9 and the rest 5.3. The edge bench on a
+  timed ramp (4.19, 4.25), the ring bench's step from its own first trip
+  and the full-scale bench without its 0.40 V conversion (4.26) cut what
+  they could. The convert and full-scale benches convert whole, where the
+  front end decides the figure, and the convert bench keeps its 50 ps
+  steps for the accuracy of its INL figure (4.13). A run of one conversion
+  of 0.65 V at the typical corner with seven other runs on the machine
+  took 128 CPU-s against 94.5 to 104 alone (make sweep and make convert,
+  commit e3bf2e0 and the CI clone of 20c2216), so the sign-off now runs
+  at most four benches at once. Not met: the total stays 10.3 over 50.
+
 5. Layout
 =========
 

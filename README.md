@@ -13,8 +13,8 @@ fine code is normalised to the clock at every corner:
     code = 32 kf - 16 - 32 Nf / Ncal
 
 The comparator decides once a conversion, so it is switched off from its
-trip until the ring is cleared one period after the fine capture, and it
-wakes eight periods before the next ramp. In the controller only the
+trip until the ring is cleared, half a period after the calibration
+capture, and it wakes eight periods before the next ramp. In the controller only the
 free-running coarse counter is clocked every period, and every other
 register has a gated clock.
 
