@@ -36,10 +36,14 @@ $(BUILD):
 # Every image names its top module, because lacramp_code.sv also holds the
 # two-word wrapper, which d_cosim would otherwise take as a second top.
 
-rtl: $(BUILD)/lacramp_ctrl_cosim.vvp $(BUILD)/lacramp_words.vvp $(BUILD)/lacramp_inl.vvp
+rtl: $(BUILD)/lacramp_ctrl_cosim.vvp $(BUILD)/lacramp_ctrl_drive.vvp $(BUILD)/lacramp_words.vvp \
+     $(BUILD)/lacramp_inl.vvp
 
 $(BUILD)/lacramp_ctrl_cosim.vvp: rtl/lacramp_ctrl_cosim.sv $(CTRL_RTL) | $(BUILD)
 	$(IVERILOG) -s lacramp_ctrl_cosim -o $@ $^
+
+$(BUILD)/lacramp_ctrl_drive.vvp: benches/lib/lacramp_ctrl_drive.sv rtl/lacramp_ctrl_cosim.sv $(CTRL_RTL) | $(BUILD)
+	$(IVERILOG) -s lacramp_ctrl_drive -o $@ $^
 
 $(BUILD)/lacramp_words.vvp: tools/lacramp_words.sv $(CODE_RTL) | $(BUILD)
 	$(IVERILOG) -s lacramp_words -o $@ $^
@@ -167,6 +171,21 @@ test-rtl: rtl $(BUILD)/tb_code.vvp $(BUILD)/tb_inl.vvp $(BUILD)/tb_ctrl.vvp
 	    fi; \
 	done | tee -a $(RESULTS)
 
+	@# switch-gate drivers cut from typed netlists
+	@for case in tests/cases/switch_drive/*/; do \
+	    name=switch_drive_$$(basename $$case); output=$(BUILD)/tests/$$name.sp; \
+	    mkdir -p $(BUILD)/tests; rm -f $$output; \
+	    $(PYTHON) tools/switch_drive.py $$case/netlist.v --liberty $(TYPICAL_LIB) --cells $(STDCELL_SPICE) \
+	        -o $$output > /dev/null 2>&1; status=$$?; \
+	    if [ "$$(cat $$case/expect)" = fail ]; then \
+	        if [ $$status -ne 0 ]; then echo "PASS $$name"; else echo "FAIL $$name exit status 0"; fi; \
+	    elif [ $$status -eq 0 ] && [ "$$(grep '^X' $$output)" = "$$(cat $$case/expect)" ]; then \
+	        echo "PASS $$name"; \
+	    else \
+	        echo "FAIL $$name status $$status"; \
+	    fi; \
+	done | tee -a $(RESULTS)
+
 	@# summary
 	@awk 'BEGIN { while ((getline line < "tests/misses.txt") > 0) { split(line, field, " "); \
 	                  if (field[1] != "" && field[1] !~ /^#/) listed[field[1]] = 1 } } \
@@ -180,7 +199,7 @@ test-rtl: rtl $(BUILD)/tb_code.vvp $(BUILD)/tb_inl.vvp $(BUILD)/tb_ctrl.vvp
 # The Liberty is linked into build/, because a Yosys script cannot read
 # PDK_ROOT.
 
-syn: $(BUILD)/lacramp_ctrl_syn.sp
+syn: $(BUILD)/lacramp_ctrl_syn.sp $(BUILD)/lacramp_switch_drive.sp
 
 $(BUILD)/lacramp_ctrl_syn.v: syn/lacramp_ctrl.ys $(CTRL_RTL) | $(BUILD)
 	ln -sf $(TYPICAL_LIB) $(BUILD)/sg13g2_stdcell_typ.lib
@@ -190,6 +209,10 @@ $(BUILD)/lacramp_ctrl_syn.v: syn/lacramp_ctrl.ys $(CTRL_RTL) | $(BUILD)
 $(BUILD)/lacramp_ctrl_syn.sp: $(BUILD)/lacramp_ctrl_syn.v tools/vlog2spice.py
 	$(PYTHON) tools/vlog2spice.py $< --cells $(STDCELL_SPICE) --top lacramp_ctrl \
 	    --name lacramp_ctrl_syn --ports "$(CTRL_PORTS)" -o $@
+
+# The registers and cells that drive TRK and TRK_N, for the hardened bench.
+$(BUILD)/lacramp_switch_drive.sp: $(BUILD)/lacramp_ctrl_syn.v tools/switch_drive.py tools/vlog2spice.py
+	$(PYTHON) tools/switch_drive.py $< --liberty $(TYPICAL_LIB) --cells $(STDCELL_SPICE) -o $@
 
 # ------------------------------------------------------------------------------
 # Layout
