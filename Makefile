@@ -201,7 +201,7 @@ test-rtl: rtl $(BUILD)/tb_code.vvp $(BUILD)/tb_inl.vvp $(BUILD)/tb_ctrl.vvp
 
 syn: $(BUILD)/lacramp_ctrl_syn.sp $(BUILD)/lacramp_switch_drive.sp
 
-$(BUILD)/lacramp_ctrl_syn.v: syn/lacramp_ctrl.ys $(CTRL_RTL) | $(BUILD)
+$(BUILD)/lacramp_ctrl_syn.v: syn/lacramp_ctrl.ys syn/lacramp_switch_cells.v $(CTRL_RTL) | $(BUILD)
 	ln -sf $(TYPICAL_LIB) $(BUILD)/sg13g2_stdcell_typ.lib
 	$(YOSYS) -q -l $(BUILD)/lacramp_ctrl_syn.log syn/lacramp_ctrl.ys
 	@grep -E '^ +[0-9]+ .* cells$$' $(BUILD)/lacramp_ctrl_syn.stat

@@ -30,7 +30,7 @@ RIN    vins   vin    500                   $ shaper output resistance
 * ------------------------------------------------------------------------------
 * Control edges
 * ------------------------------------------------------------------------------
-* Edge 0 at 10 ns: TRK and TRK_N registers switch together, with 60 ps edges
+* Edge 0 at 10 ns: TRK and TRK_N switch together, with 60 ps edges
 * as the logic bridge gives them. RAMP rises 1 ns later.
 VTRK   trks   0      pwl(0 {vdd} 10n {vdd} 10.06n 0)
 VTRKN  trkns  0      pwl(0 0 10n 0 10.06n {vdd})

@@ -14,7 +14,7 @@ lacramp power bench, controller: its kit-cell transistors on the recorded inputs
 * Supplies
 * ------------------------------------------------------------------------------
 * The run starts from every node at 0 V with the supply present and reset
-* held (uic), because the operating point of some 9,500 transistors does not
+* held (uic), because the operating point of some 11,000 transistors does not
 * converge (lacramp_ctrl_gates.sp). The cells that the controller drives have
 * a supply of their own, because their current is counted in power.sp.
 .global vdd_logic

@@ -41,7 +41,7 @@ RIN    vins   vin    500                   $ shaper output resistance
 * The switch opens at 10 ns and RAMP rises 1 ns later, RAMP falls at 45 ns
 * (kf), the switch closes at 45 ns + one period (kf + 1) and opens again
 * eight periods later (the next edge 0). TRK and TRK_N come from their own
-* sources through equal buffers, as from the two registers of the logic.
+* sources through equal buffers, as from the co-simulated logic.
 .param t_kf   = 45n
 .param t_kf1  = {t_kf + period}
 .param t_next = {t_kf1 + 8*period}

@@ -17,10 +17,11 @@ finding, and no limit was eased. A second reading of the corrected plan
 against the specification added cases S1 to S3, a review of the first cut
 of the whole converter added D1 to D6, a review of the changed
 verification plan added the cases of section 5, a review of the drawn
-core E1 to E4, and a review of the plan as changed for them F1 to F4. The
-tables below give, for each finding, the failing case, its severity, the
-fix and the test or run that covers it in the project as now built. A
-run that is not built yet is named as such and listed in signoff/pending.
+core E1 to E4, a review of the plan as changed for them F1 to F4, and a
+check of the synthesised controller G1. The tables below give, for each
+finding, the failing case, its severity, the fix and the test or run that
+covers it in the project as now built. A run that is not built yet is
+named as such and listed in signoff/pending.
 
 2. First review
 ===============
@@ -527,3 +528,24 @@ following table.
        (schematic comparator and bias block, deck not kept): 7.5 mV
        across the switch, 0.18 V across the tail device, VSG 0.55 V; comp
        bench delay row on the extracted layout at every corner.
+
+8. Synthesised controller
+=========================
+
+The finding against the synthesised netlist is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Synthesis drove TRK through an inverter after TRK_N's register:
+       INL -5.38 LSB at cold.
+     - binding row missed
+     - TRK and TRK_N from Q_N and Q of one sg13g2_dfrbp_1.
+     - hardened bench, row inl_hardened at cold.

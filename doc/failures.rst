@@ -56,12 +56,12 @@ its fix. Figures come from schematic simulations unless stated.
   to 57 ps before TRK fell. One main device then turned off while the other
   still joined HOLD to VIN, so a dummy's charge came partly from VIN instead
   of from HOLD. The residue is largest where one device carries all the
-  charge, at either end of the range. The controller now has a TRK_N
-  register of its own, and both gates are driven through buf_4 from the same
-  clock edge. The pedestal bench (make pedestal, front end alone, gates
-  driven that way) gives front-end INL of -0.84, +0.42, +0.26 and -0.25 LSB
-  at cold, typical, fast and slow, and the convert bench then gave INL
-  -1.81, +0.75, +0.13 and -1.44 LSB. Delaying TRK_N through a weaker
+  charge, at either end of the range. The controller's RTL was given a TRK_N
+  register of its own, and both gates were driven through buf_4 from the same
+  clock edge (the synthesised netlist's drive is in 3.9). The pedestal bench
+  (make pedestal, front end alone, gates driven that way) gives front-end
+  INL of -0.84, +0.42, +0.26 and -0.25 LSB at cold, typical, fast and slow,
+  and the convert bench then gave INL -1.81, +0.75, +0.13 and -1.44 LSB. Delaying TRK_N through a weaker
   inverter (inv_2) instead was also run on the front end: it cut the cold
   error to -1.0 LSB but bent the curve the other way, to +2.6 LSB at typical
   and +3.2 LSB at fast.
@@ -320,6 +320,48 @@ its fix. Figures come from schematic simulations unless stated.
   (estimates only, not kept). Opening the latch after the word has arrived
   takes at least 2 ns from the code path, more than the 1.7 ns of slack at
   the slow library (3.1), so it was not done.
+
+3.9 Switch gates one inverter apart in the synthesised netlist
+  The RTL's TRK and TRK_N came from registers of their own (1.7), but
+  dfflibmap uses only the kit's flip-flops that reset low, so synthesis made TRK, which
+  resets high, a register holding its complement with an inverter after it,
+  merged that register with TRK_N's, and drove TRK through sg13g2_inv_1 from
+  TRK_N. Every converter bench co-simulates the RTL, so none saw it. The
+  hardened bench, with that netlist's register and inverter in transistors,
+  gave INL -5.38 LSB at the cold corner, with TRK_N rising 5 to 26 ps
+  before TRK fell (signoff sim, extracted core, commit before the fix).
+
+  TRK and TRK_N now leave the Q_N and Q pins of one sg13g2_dfrbp_1, placed
+  from the RTL's switch register by the synthesis script, and each drives
+  only its port. The sequence reads its own copy of the state (tracking).
+  Arrangements of the kit's flip-flops were compared on the switch alone
+  (buf_4 into the switch gates, 2 pF on HOLD, VIN through 500 ohm, deck not
+  kept), by the skew as the switch opens and the front-end INL from the
+  HOLD steps at 0.40, 0.65 and 0.90 V, at cold:
+
+  ============================================  ===============  ========
+  Drive                                         skew (ps)        INL (LSB)
+  ============================================  ===============  ========
+  two edges at once (the co-simulated RTL)      +25 to +45       -0.60
+  dfrbpq_1 and inv_1 (the netlist before)       -8 to +12        -1.91
+  two sdfbbp_1, one set and one cleared         +110 to +131     -2.06
+  the same, each followed by buf_2              +99 to +119      -1.82
+  two sdfbbp_1, inv_1 after each                -46 to -26       -4.24
+  Q_N of a cleared and of a set sdfbbp_1        -41 to -20       -3.94
+  one sdfbbp_1, Q_N and Q                       +89 to +109      -1.54
+  one dfrbp_2, Q_N and Q                        +130 to +151     -2.52
+  one dfrbp_1, Q_N and Q                        +71 to +91       -1.10
+  ============================================  ===============  ========
+
+  The two set-reset flip-flops, though the same cell, switch their outputs
+  with the rising edge 80 to 90 ps behind the falling one at cold, because
+  the data take different paths through the cell. Q_N of dfrbp_1 is one
+  inverter ahead of Q, so TRK falls first, as with the RTL's drive, by the
+  least margin of the arrangements that keep that order. The hardened bench
+  then gave INL -1.38 LSB at cold (skew +77 to +97 ps), against -1.00 LSB in
+  the same bench with TRK and TRK_N from the co-simulated RTL (run by hand
+  from the bench's deck), and +0.06, -2.06 and -0.31 LSB at typical, slow
+  and fast (signoff sim, one run at each corner).
 
 4. Simulation
 =============

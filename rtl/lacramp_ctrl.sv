@@ -38,6 +38,7 @@ module lacramp_ctrl (
     logic        ready;
     logic        set_ready;
     logic        calibrate;
+    logic        tracking;
     logic        trk_next;
     logic        start;
     logic        stop_timeout;
@@ -89,29 +90,30 @@ module lacramp_ctrl (
     // ------------------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------------------
-    // TRK and RAMP are both low only from kf to kf + 1, and CLR_N is low exactly
-    // while TRK is high, so neither needs a register of its own.
+    // tracking is high while the switch is closed. It and RAMP are both low
+    // only from kf to kf + 1, and CLR_N is low exactly while tracking is high,
+    // so neither needs a register of its own.
 
     // ready records that eight periods of tracking passed while CONV was low,
     // so a later request starts at the next edge even after the count has
     // wrapped.
 
-    assign calibrate    = ~TRK & ~RAMP;
-    assign CLR_N        = ~TRK;
-    assign start        = TRK & CONV & (ready | (edge_index == TRACK_EDGES));
-    assign set_ready    = TRK & ~CONV & ~ready & (edge_index == TRACK_EDGES);
+    assign calibrate    = ~tracking & ~RAMP;
+    assign CLR_N        = ~tracking;
+    assign start        = tracking & CONV & (ready | (edge_index == TRACK_EDGES));
+    assign set_ready    = tracking & ~CONV & ~ready & (edge_index == TRACK_EDGES);
     assign stop_timeout = RAMP & ~SYNC & (edge_index == LAST_EDGE);
     assign load_code    = (result == CODE) & (edge_index == CODE_EDGE);
     assign load_timeout = (result == TIMEOUT) & (edge_index == TIMEOUT_EDGE);
 
-    // TRK_N is a register of its own rather than an inverter after TRK, so that
-    // both switch gates are driven from the same clock edge through equal
-    // buffers. A skew of one inverter between them leaves one dummy of the
-    // switch uncompensated and bends the transfer by several LSB at the cold
-    // corner.
+    // TRK and TRK_N are the two outputs of one register, which drives the
+    // switch gates and nothing else, so that both gates move on one clock
+    // edge. A skew of one inverter between them, TRK_N first, leaves one dummy
+    // of the switch uncompensated and bends the transfer by several LSB at
+    // the cold corner. The sequence reads its own copy, tracking.
 
     always_comb begin
-        trk_next = TRK;
+        trk_next = tracking;
         // edge 0
         if (start)
             trk_next = 1'b0;
@@ -140,16 +142,14 @@ module lacramp_ctrl (
 
     always_ff @(posedge sequence_clock or negedge RST_N) begin
         if (!RST_N) begin
-            TRK    <= 1'b1;
-            TRK_N  <= 1'b0;
-            RAMP   <= 1'b0;
-            VALID  <= 1'b0;
-            result <= NO_RESULT;
-            ready  <= 1'b0;
+            tracking <= 1'b1;
+            RAMP     <= 1'b0;
+            VALID    <= 1'b0;
+            result   <= NO_RESULT;
+            ready    <= 1'b0;
         end else begin
-            TRK   <= trk_next;
-            TRK_N <= ~trk_next;
-            VALID <= load_code | load_timeout;
+            tracking <= trk_next;
+            VALID    <= load_code | load_timeout;
 
             // edge 0
             if (start) begin
@@ -180,6 +180,14 @@ module lacramp_ctrl (
                 ready <= 1'b1;
         end
     end
+
+    lacramp_switch_register switch_register (
+        .CLK     (sequence_clock),
+        .RESET_N (RST_N),
+        .D       (~trk_next),
+        .Q       (TRK_N),
+        .Q_N     (TRK)
+    );
 
     // base resets to -1, so that edge 0 comes eight periods after reset as
     // after kf + 1.
@@ -311,6 +319,32 @@ module lacramp_ctrl (
             DFRAC <= 3'd0;
             ERR   <= 1'b0;
         end
+
+endmodule
+
+// ------------------------------------------------------------------------------
+// Switch register
+// ------------------------------------------------------------------------------
+// Synthesis places it as one sg13g2_dfrbp_1 (syn/lacramp_switch_cells.v), whose
+// Q_N switches one inverter before Q, so TRK falls before TRK_N rises as the
+// switch opens. Of the kit's flip-flops this gave the front end the smallest
+// error at the cold corner (lacramp design notes, section 3.9).
+
+module lacramp_switch_register (
+    input  logic CLK,
+    input  logic RESET_N,
+    input  logic D,
+    output logic Q,
+    output logic Q_N
+);
+
+    always_ff @(posedge CLK or negedge RESET_N)
+        if (!RESET_N)
+            Q <= 1'b0;
+        else
+            Q <= D;
+
+    assign Q_N = ~Q;
 
 endmodule
 

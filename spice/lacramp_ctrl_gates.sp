@@ -4,7 +4,7 @@
 * lacramp_ctrl_syn comes from make syn (build/lacramp_ctrl_syn.sp), with the
 * same port order as this wrapper. The netlist takes its supply from the global
 * node vdd_logic, so the power bench can measure it apart. The operating
-* point of some 9,500 transistors does not converge, so that bench starts
+* point of some 11,000 transistors does not converge, so that bench starts
 * from every node at 0 V with reset held.
 
 .subckt lacramp_ctrl CLK RST_N CONV SYNC

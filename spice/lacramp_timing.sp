@@ -93,7 +93,7 @@ Xctrl  CLKL RSTL CONVL SYNCL
 * RAMP reaches the sink and the KEY latch through a delay cell, so the switch
 * is open before current is drawn from HOLD.
 Xout_trk   TRK    TRKL   VDD VSS  sg13g2_buf_4   $ about 0.2 pF of switch gate and wire
-Xout_trkn  TRK_N  TRK_NL VDD VSS  sg13g2_buf_4   $ same cell as TRK, from its own register, so the gates switch together
+Xout_trkn  TRK_N  TRK_NL VDD VSS  sg13g2_buf_4   $ same cell as TRK; both are outputs of one register
 Xout_ramp  RAMPB  RAMPL  VDD VSS  sg13g2_dlygate4sd3_1
 Xout_rampn RAMP_N RAMPB  VDD VSS  sg13g2_inv_2
 Xout_rampp RAMP   RAMP_N VDD VSS  sg13g2_inv_2
