@@ -37,6 +37,9 @@ layouts.
                                             DOUT[10:0] DFRAC[2:0] VALID ERR, TRK, TRK_N, RAMP, CLR_N
 ```
 
+IBIAS takes 6.5 uA into the pin from a current source referred to VDD, and
+the sink copies it 1:1.
+
 ## 2 Results
 
 The figures in this section were printed by the CI run of 22 December 2026
@@ -295,6 +298,13 @@ runs the front end alone at the three convert inputs and prints the switch's
 step on HOLD and the front end's own INL. `make crossings` and `make
 mismatch` run the sweeps of section 2.3, and `make layout` writes the GDS of
 the drawn blocks to build/layout.
+
+After VDD and IBIAS are applied, the VBN filter of the bias (about 240 kohm
+and 20 pF) must settle before conversions meet the specification, and
+conversions started earlier have a wrong ramp slope. The synthesised
+controller netlist takes its supply from the global node vdd_logic rather
+than from VDD, so a deck that simulates lacramp with it ties vdd_logic to
+VDD.
 
 The project needs the `signoff` command (read `signoff help`), which judges
 every row of the specification on the project's own benches. Its last line
