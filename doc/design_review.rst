@@ -410,10 +410,10 @@ given in the following table.
        figure (D6). The sign-off runs at most four benches at once. The
        row model_match takes the convert bench's own codes (locked
        limits); the model is not built yet.
-     - README CPU table from the CI run of commit 20c2216: 60.3
-       conversion-equivalents for `make test`, 10.3 over the 50 aimed at
-       (lacramp design notes, section 4.27), the longest run 6.4 (power).
-       Missed.
+     - README CPU table from the CI run of commit 18dc80f: 68.6
+       conversion-equivalents for `make test`, over the 65 allowed, of
+       which the hardened bench takes 2.9 (lacramp design notes, sections
+       4.27 and 4.28), the longest run 6.5 (power). Missed.
    * - E2
      - Power 0.7725 mW against 0.8 mW leaves 0.028 mW, and the hardened
        controller adds a clock tree and the flow's buffers. The comparator

@@ -792,6 +792,17 @@ its fix. Figures come from schematic simulations unless stated.
   commit e3bf2e0 and the CI clone of 20c2216), so the sign-off now runs
   at most four benches at once. Not met: the total stays 10.3 over 50.
 
+4.28 CPU time over the limit with the hardened bench
+  The CI run of commit 18dc80f took 111.0 CPU minutes for `make test` on a
+  machine whose `make convert` takes 97 CPU-s, 68.6 conversion-equivalents
+  against the 65 that it may take. The hardened bench, one run at the cold
+  corner, takes 2.9 of them, and the benches that the CI run of commit
+  20c2216 also ran took 62.4 against 58.8 there, most runs 5 to 20 % more
+  against `make convert` and the offset samples 27 % less. Four copies of
+  the hardened bench at once took 288 to 296 CPU-s each and one alone 292,
+  so the runs at once do not explain it. Not met: the total is 3.6 over
+  65, and no other bench was shortened for it.
+
 5. Layout
 =========
 

@@ -43,7 +43,7 @@ the sink copies it 1:1.
 ## 2 Results
 
 The figures in this section were printed by the CI run of 22 December 2026
-on a clean clone of commit 20c2216, `.ci/run` with an empty HOME, unless a
+on a clean clone of commit 18dc80f, `.ci/run` with an empty HOME, unless a
 paragraph names another run. `make test` runs signoff on each configuration
 in signoff/. The three drawn blocks ended SIGNOFF PASS, and the converter
 (signoff/lacramp.toml) ended SIGNOFF OPEN, every open item being listed in
@@ -79,7 +79,8 @@ The rows of signoff/lacramp.toml are given in the following table.
 | cal_count | ring.cal_phases | at least 64 phases | 111 | 68 | 68 | 165 |
 | noise | noise.vn_uv | at most 400 uV rms | 228 | 224 | 220 | 232 |
 | track_err (project) | track.track_err_uv | at most 58.6 uV | 0.1 | 0.1 | 37.8 | 0.0 |
-| power | power.power_mw | at most 0.8 mW (typ only) | 0.644 |  |  |  |
+| power | power.power_mw | at most 0.8 mW (typ only) | 0.652 |  |  |  |
+| inl_hardened (project) | hardened.inl_lsb | -3 to 3 LSB (cold only) |  |  | -1.38 |  |
 
 function_typ holds at the typical corner alone; the codes at the other
 corners are printed for information. The noise figure is an estimate from
@@ -119,14 +120,26 @@ decks: the converter with the co-simulated controller (extracted core,
 conversions of 0.36 V back to back, the shortest cycle) records the
 controller's inputs as the boundary cells drive them, and the controller's
 synthesised kit-cell netlist then runs alone in transistors on those inputs
-over one whole cycle. The bench gave 0.644 mW against 0.8 mW: 0.254 mW in the
-front end, TDC and boundary cells, 0.376 mW in the controller, and 0.014 mW
+over one whole cycle. The bench gave 0.652 mW against 0.8 mW: 0.254 mW in the
+front end, TDC and boundary cells, 0.384 mW in the controller, and 0.014 mW
 of charge into the controller's input pins. Before the comparator was
 switched off after its trip and the controller's sequence registers were
 clock-gated, the same bench gave 0.772 mW (CI run of commit b12e76b):
 0.294, 0.458 and 0.020 mW. The controller's share moves by about 10 % with
-the data, and about 0.16 mW is left for the clock tree and wire load of the
+the data, and about 0.15 mW is left for the clock tree and wire load of the
 hardened controller (lacramp design notes, sections 1.9 and 3.8).
+
+The other converter benches co-simulate the controller's RTL, whose TRK
+and TRK_N switch at the same instant. The hardened bench converts 0.40,
+0.65 and 0.90 V as the convert bench does, with TRK and TRK_N driven as
+the synthesised controller drives them: `make syn` cuts the register
+behind them from the netlist (tools/switch_drive.py, which fails on any
+structure that it can't reproduce), and the bench simulates it in
+transistors with the rest of the controller co-simulated. That register is
+one sg13g2_dfrbp_1, whose Q_N and Q drive TRK and TRK_N, and TRK_N rises
+77 to 97 ps after TRK falls at the cold corner. The row inl_hardened holds
+the INL limit there, where a skew between the switch gates bends the
+transfer most (lacramp design notes, section 3.9).
 
 ### 2.2 Drawn blocks
 
@@ -224,6 +237,12 @@ reference at a quarter of their present area gave a sigma of 0.55 periods
 at cold and a three-sigma point past edge 38 (lacramp design notes,
 section 1.8).
 
+The hardened bench ran once at the other corners on the tree of commit
+977e36b (`make sim BENCH=hardened CORNER=typ` and so on), with INL of +0.06
+LSB at typical, -2.06 LSB at slow and -0.31 LSB at fast. The same deck at
+the cold corner with TRK and TRK_N from the co-simulated RTL, run by hand,
+gave -1.00 LSB against -1.38 LSB with the synthesised register.
+
 The numerical accuracy of the INL figure was checked at the typical corner
 on the extracted core with the convert bench (lacramp design notes, section
 4.13). inl_lsb was 0.00 with reltol 1e-3 and steps of 100 ps, 0.25 with both
@@ -236,47 +255,47 @@ LSB at typical. The convert bench steps at up to 50 ps.
 Each run is one ngspice thread. The times below are the elapsed time of each
 run in the CI run of section 2, from its deck's and log's time stamps, with
 four runs sharing eight cores, in CPU minutes and in conversion-equivalents,
-the CPU time of `make convert` on the same machine (94.5 CPU-s, run alone in
+the CPU time of `make convert` on the same machine (97 CPU-s, run alone in
 the same session after the CI run).
 
 | Bench | typ | slow | cold | fast | Together |
 |---|---|---|---|---|---|
-| power | 10.1 min (6.40) |  |  |  | 6.40 |
-| convert | 7.2 min (4.55) | 6.4 min (4.05) | 6.3 min (3.98) | 7.7 min (4.86) | 17.44 |
-| fullscale | 5.7 min (3.61) | 5.2 min (3.33) | 4.9 min (3.12) | 5.6 min (3.57) | 13.63 |
-| edge | 4.5 min (2.88) | 4.0 min (2.55) | 4.0 min (2.54) | 5.1 min (3.24) | 11.21 |
-| ring | 2.1 min (1.32) | 1.4 min (0.91) | 1.6 min (0.99) | 2.6 min (1.68) | 4.90 |
-| noise | 0.5 min (0.29) | 0.5 min (0.29) | 0.7 min (0.42) | 0.4 min (0.26) | 1.26 |
-| track | 0.4 min (0.24) | 0.4 min (0.24) | 0.4 min (0.27) | 0.4 min (0.26) | 1.01 |
-| offset | 3.0 min (1.90), 30 samples | | | | 1.90 |
-| drawn blocks | DRC, LVS, extraction and the three rows at four corners, about 2.9 min (1.8) | | | | 1.8 |
+| power | 10.6 min (6.53) |  |  |  | 6.53 |
+| convert | 7.9 min (4.90) | 6.5 min (4.00) | 6.4 min (3.97) | 8.3 min (5.16) | 18.03 |
+| hardened |  |  | 4.7 min (2.90) |  | 2.90 |
+| fullscale | 6.4 min (3.97) | 6.3 min (3.88) | 5.6 min (3.46) | 6.1 min (3.76) | 15.07 |
+| edge | 5.6 min (3.47) | 4.7 min (2.89) | 4.9 min (3.02) | 6.0 min (3.72) | 13.09 |
+| ring | 2.4 min (1.50) | 1.7 min (1.03) | 1.9 min (1.20) | 3.2 min (2.00) | 5.73 |
+| noise | 0.5 min (0.33) | 0.5 min (0.29) | 0.7 min (0.41) | 0.4 min (0.25) | 1.28 |
+| track | 0.5 min (0.32) | 0.4 min (0.27) | 0.5 min (0.33) | 0.5 min (0.32) | 1.24 |
+| offset | 2.2 min (1.39), 30 samples | | | | 1.39 |
 
-The bench runs take 92.6 minutes together, 58.8 conversion-equivalents,
-and the whole of `make test` took 95.0 CPU minutes
-(user time of the CI run: RTL tests, synthesis, layouts, DRC, LVS, the
-switch fault's track runs at four corners and the layout fault's LVS
-included), 60.3 conversion-equivalents. The longest run was the power
-bench at 6.4, under the 8 that a run may take. `make test` took 31 minutes
-on eight cores. The CI run of commit b12e76b took about 78 on a slower
-machine and that of 1eb4d15 about 64 on another.
+The bench runs take 105.5 minutes together, 65.3 conversion-equivalents,
+and the whole of `make test` took 111.0 CPU minutes (user time of the CI
+run: RTL tests, synthesis, layouts, the drawn blocks' DRC, LVS, extraction
+and rows, the switch fault's track runs at four corners and the layout
+fault's LVS included), 68.6 conversion-equivalents. This is over the 65
+that `make test` may take. The hardened bench adds 2.9, and the benches
+that the CI run of commit 20c2216 also ran came to 62.4 here against 58.8
+there, most runs taking 5 to 20 % more CPU time against `make convert` on
+this machine and the offset samples 27 % less (lacramp design notes,
+section 4.28). The longest run was the power bench at 6.5, under the 8 that
+a run may take. `make test` took 34 minutes on eight cores. A run of the
+hardened bench took the same CPU time alone as with three copies beside
+it (292 CPU-s), so the number of runs at once does not account for the
+difference.
 
-The 60.3 misses the 50 aimed at for this stage by 10.3, and leaves 4.7 of
-the 65 for the model, linearity, logic and flow benches. The edge bench
-took 11.2 against 19.4 before (lacramp design notes, sections 4.22 and
-4.25), the full-scale bench about 15 % less once it no longer converts
-0.40 V, and the ring bench about a fifth less without its first run
-(4.26). The rest is whole conversions where the front end decides the
-figure. The convert bench's four conversions take 17.4 because it steps at
-up to 50 ps, which keeps inl_lsb within 0.2 LSB of the converged figure
-(review finding D6), and the full-scale bench's three conversions of 38 to
-48 periods 13.6. The edge bench needs six conversions of 12 or 13 periods a
-corner, four of them to bring a pair of trips within 5 ps across the
-decision, because the probe's decision point lies 1 to 8 ps from the one
-the bench finds. The power bench's controller deck, some 11,000
-transistors over one cycle and the lead-in from reset, takes 9 of its 10
-minutes. Eight runs at once on eight cores cost about a quarter more CPU a
-run than one alone, so the sign-off runs four at once (at most the number
-of cores).
+The rest is whole conversions where the front end decides the figure. The
+convert bench's four conversions take 18.0 because it steps at up to 50 ps,
+which keeps inl_lsb within 0.2 LSB of the converged figure (review finding
+D6), and the full-scale bench's three conversions of 38 to 48 periods
+15.1. The edge bench needs six conversions of 12 or 13 periods a corner,
+four of them to bring a pair of trips within 5 ps across the decision,
+because the probe's decision point lies 1 to 8 ps from the one the bench
+finds. The power bench's controller deck, some 11,000 transistors over one
+cycle and the lead-in from reset, takes 9 of its 10 minutes. The hardened
+bench converts three inputs at one corner with the convert bench's steps,
+and leaves out its under-range conversion.
 
 ## 3 Set-up
 
